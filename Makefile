@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all kit test signoff sim gmid leakage plots clean
+.PHONY: all kit test check signoff sim gmid leakage plots crossings gds clean
 
 all: kit
 
@@ -19,10 +19,19 @@ kit:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit
+# The kit's PCells load only inside KLayout with the kit's KLAYOUT_PATH
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pitgain_core.py
+
+# LU.b and the wide-metal space rules, measured on the GDS that make gds writes
+check:
+	@missing=0; for gds in build/gds/ota.gds build/gds/bias.gds; do test -f $$gds || { echo "$$gds is missing (make gds writes it)"; missing=1; }; done; exit $$missing
+	$${PYTHON_EXE:-$(PYTHON)} layout/check_rules.py build/gds/ota.gds build/gds/bias.gds
+
+signoff: kit gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: kit
+sim: kit gds
 	signoff sim signoff/pitgain.toml $(BENCH) --corner $(CORNER)
 
 gmid:
@@ -33,6 +42,10 @@ leakage:
 
 plots:
 	$(PYTHON) tools/plot_gain.py doc/gain_tt.png
+
+# Each block's shortest benches at the crossings of the ranges, outside CI
+crossings: kit
+	$(PYTHON) tools/crossings.py --out build/crossings --jobs 2
 
 clean:
 	rm -rf build

@@ -80,13 +80,4 @@ XM5N op vcmfb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * Miller capacitors, bottom plate on the low-impedance output
 XCCP ap on cap_cmim w=18.2u l=18.2u    ; 0.5 pF
 XCCN an op cap_cmim w=18.2u l=18.2u
-
-* ESTIMATED WIRE LOADS
-XWDP dp vss cparasitic c=5f
-XWDN dn vss cparasitic c=5f
-XWXP xp vss cparasitic c=5f
-XWXN xn vss cparasitic c=5f
-XWAP ap vss cparasitic c=5f
-XWAN an vss cparasitic c=5f
-XWCMX cmx vss cparasitic c=3f
 .ends
