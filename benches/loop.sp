@@ -7,7 +7,7 @@ pitgain loop gain at the OTA outputs, differential and common mode
 xbias ibias vcm vbnc vbp vdd 0 bias
 xcapin inp inn sump sumn outp outn g0 g1 vdd 0 capin
 xota sump sumn oap oan vcmfb ibias vbnc vbp vdd 0 ota
-xpseudor sump sumn outp outn vcm ibias vbp vdd 0 pseudor
+xpseudor sump sumn outp outn vcm ibias vbp g0 g1 vdd 0 pseudor
 xcmfb outp outn vcm vcmfb ibias vbp vdd 0 cmfb
 xwsump sump 0 cparasitic c=50f
 xwsumn sumn 0 cparasitic c=50f

@@ -8,7 +8,7 @@
 xbias ibias vcm vbnc vbp vdd vss bias
 xcapin inp inn sump sumn outp outn g0 g1 vdd vss capin
 xota sump sumn outp outn vcmfb ibias vbnc vbp vdd vss ota
-xpseudor sump sumn outp outn vcm ibias vbp vdd vss pseudor
+xpseudor sump sumn outp outn vcm ibias vbp g0 g1 vdd vss pseudor
 xcmfb outp outn vcm vcmfb ibias vbp vdd vss cmfb
 
 * ESTIMATED WIRE LOADS

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, and the review was repeated on the
 cases below. Each finding has its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Results are figures of the
-schematic (no layout is drawn yet) from the ``signoff run`` whose table is in
-the README, unless a row names another run. No limit was eased.
+whole preamplifier with ``ota`` and ``bias`` drawn and extracted and the other
+three blocks on their schematics, from the ``signoff run`` whose table is in the
+README, unless a row names another run. No limit was eased.
 
 Review of the plan
 ------------------
@@ -47,8 +48,8 @@ Review of the plan
    * - DR-6
      - Rows marked extracted would be judged on the schematic, and a kind-models configuration runs no DRC or LVS.
      - breaks stated requirements
-     - ``ota`` and ``bias`` get ``layout`` keys and kind-analog configurations once drawn.
-     - Not built yet: listed in ``signoff/pending``. Every figure here is from the schematic.
+     - ``layout/pitgain_core.py`` draws ``ota`` and ``bias`` from the kit's PCells. Both have ``layout`` keys in ``signoff/pitgain.toml`` and kind-analog configurations of their own.
+     - ``signoff run signoff/ota.toml`` and ``signoff/bias.toml``: zero DRC errors and an LVS match, with one row each on the extracted cell (RESULT_DRAWN). Every bench of ``signoff/pitgain.toml`` runs on the two extracted netlists.
    * - DR-7
      - The ``cmfb`` error-amplifier gates leak through the sense stacks and put the output CM 0.1 to 0.3 V off.
      - breaks a locked row
@@ -70,13 +71,13 @@ Second review of the plan
    * - R2-1
      - A difference between the two sides' gate leakage flows through the stacks, which saturate near a femtoamp, so a real part drifts to a rail, while every row uses matched devices.
      - breaks the function on real parts
-     - A differential servo with range for the worst leakage mismatch. Not built yet.
-     - Listed in ``signoff/pending`` (``dm_servo``). The kit's mismatch models barely move the gate current, so the ``cmrr`` mismatch run cannot show it.
+     - The DM servo of the DC-servo review below (M-1).
+     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: RESULT_LEAK
    * - R2-2
      - After power-up a mismatched part holds a DM charge on C_T that only the stacks can remove, for seconds.
      - breaks a locked row on real parts
-     - Depends on R2-1. Not built yet.
-     - Listed in ``signoff/pending`` (``startup_mismatch``). ``startup`` runs matched: met, 1 to 3 ms.
+     - The DM servo (M-1, R3-3).
+     - Own rows ``startup_mm`` and ``startup_cm_mm``: RESULT_STARTUP
    * - R2-3
      - A fixed sink recovers a high summing-node CM in seconds after the electrode CM rises.
      - breaks a locked row
@@ -86,12 +87,56 @@ Second review of the plan
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
      - Sense gates are 8/8 um (about 1 mV sigma) since the servo supplies their leakage.
-     - ``headroom`` at every corner: met, smallest 40 mV. The summing-node CM under mismatch is not yet measured against it: listed (``servo_offset_headroom``).
+     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: RESULT_VSUM
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
      - breaks a stated requirement
      - Probe benches that break each loop inside its cell (``tools/inner_loop.py``).
-     - Own rows ``fvf_pm``, ``fvf_cm_pm`` and ``servo_pm`` at every corner: met, 84 to 103, 75 to 77 and 104 to 130 deg. A fast-step transient with nanosecond steps was not run: listed (``fast_step_transient``).
+     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: RESULT_PM. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): RESULT_FAST
+
+Review of the DC servo
+----------------------
+
+The first build met every row on matched parts and failed on mismatched ones.
+The summing-node DC was redesigned (``doc/summing_node.rst``), and each case of
+that review has a row or a run. Results are figures of the schematic of
+``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the
+``signoff run`` named in the README, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - M-1
+     - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
+     - breaks the main function on every real part
+     - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples, every corner): RESULT_SETTLE
+   * - M-2
+     - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
+     - breaks the main function after an electrode event
+     - The integral pair's range and the loop's crossover set the recovery. A large-signal path was tried and removed (``doc/failures/dm_servo.rst``, attempt 3).
+     - Own row ``overload`` (at most 1 s, every corner): RESULT_OVERLOAD
+   * - R3-1
+     - A two-terminal stack on the control node makes the loop first order, and the zero of its own capacitance sits at 4 to 37 Hz.
+     - breaks a locked row
+     - The integrator node ``y`` carries only the first stage, C_i and a gate. The proportional path is its own injector pair, not a capacitor. Every tail comes from the 100 nA reference.
+     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): RESULT_SERVO_DM. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: RESULT_LEAK
+   * - R3-2
+     - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
+     - breaks the CI time aim
+     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and the ``cmrr`` bench reads both settings from one settled transient.
+     - The CI run's time, in the README: RESULT_CI
+   * - R3-3
+     - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
+     - breaks a locked row on real parts
+     - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
+     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples, every corner): RESULT_STARTUP
 
 Changes to the architecture
 ---------------------------

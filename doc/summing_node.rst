@@ -2,45 +2,77 @@ Summing-node DC
 ===============
 
 The summing nodes ``sump`` and ``sumn`` connect only to capacitor top plates,
-the OTA input gates, the pseudo-resistor stacks and the leakage servo. The
-input gates draw 0.5 to 5.5 pA each (``doc/gate_leakage.rst``), so ``pseudor``
-has two jobs: a very large resistance across each Cf for the high-pass corner,
-and a common-mode source of picoamps that keeps both nodes at VDD/2.
+the OTA input gates and ``pseudor``. The input gates draw 0.5 to 5.5 pA each
+(``doc/gate_leakage.rst``), and every DM current that is not returned
+integrates on the 20 fF Cf. ``pseudor`` therefore holds two servos: a
+common-mode leakage servo that supplies the gate current and keeps the
+summing-node CM at VDD/2, and a differential servo with integral action that
+holds the output DM at zero and sets the high-pass corner.
 
-Pseudo-resistor stacks
-----------------------
+Differential servo
+------------------
 
-Each side is a series stack of four back-to-back elements from the summing node
-to the opposite output. An element is two ``sg13_lv_pmos w=0.15u l=10u`` with
-their gates and sources on the middle node and their wells on vdd. Each element
-sees 50 mV or less of the 0.2 V peak swing, so the stack does not rectify
-(DR-2). The reverse body bias of the wells keeps an element near 2e13 Ohm at tt
-and 1e12 Ohm at fast_hot. An element saturates near a femtoamp, so the stacks
-can carry only differential signal current, never the gate leakage.
+The loop reads the output DM and returns a picoamp DM current into the summing
+nodes. Every device whose current matters at that level is thick-oxide
+``sg13_hv``, whose gates draw no tunnelling current.
+
+* An attenuator of identical back-to-back diode elements between ``outp`` and
+  ``outn`` gives two taps: ``gip``/``gin`` at 0.26 of the output DM and
+  ``gpp``/``gpn`` at 1/65. Capacitors across the segments carry the same ratio
+  where the elements' own corner falls below the loop's, at slow_cold.
+* A Miller integrator (a first stage below a picoamp on 32 um^2 devices,
+  C_i = 40 pF) reads ``gip``/``gin`` and drives ``ctd``. At power-up C_i holds ``ctd`` at the
+  level of the replica ``yr``, which is the integral pair's balance point, so a
+  matched part starts with no DM injection.
+* ``ka`` follows ``ctd`` at 1/10 around ``yr``. The integral pair compares ``ka``
+  with ``yr`` and sets the range, its tail of 0.77 pA at 60 dB and tt. The
+  proportional pair reads ``gpp``/``gpn`` with its own 0.41 pA tail, so the
+  integral pair running
+  near its range does not take the proportional gain with it. Both pairs share
+  the output mirrors that sink from the summing nodes, and matched sources
+  return their common-mode part.
+* All tails come from one reference, ``pp``, 190 pA in a wide diode taken from
+  half a ``vbn`` unit. At 40 dB the feedback capacitance is 9.9 Cf, so the gain
+  pins switch in more tail units.
+* Two pairs with a 1:3000 W/L ratio drive the integrator with up to 40 pA once
+  the output DM passes about 1 V, so a railed part leaves the rail in about a
+  second instead of ten.
+
+The crossover and the zero follow the reference currents, the capacitor ratios
+and UT, not the corner's leakage. The W/L steps from the reference to the tails
+do not hold over corners, though: a 0.3u/30u tail carries 0.41 pA at tt,
+0.06 pA at slow_cold and 1.2 pA at fast_hot (one-device runs), so the range is
+smallest at slow_cold. The three laws of the plan hold by
+construction: the integrator node ``y`` carries only the first stage, the
+Miller capacitor and a gate; no two-terminal element hangs on it; and the
+proportional path is a separate pair rather than a capacitor, so no zero law
+ties the range to a C_p.
+
+The static error of the loop is the integrator's input offset referred to the
+output and any static current at ``y`` divided by the integrator's
+transconductance of a few picosiemens. A
+femtoamp at ``y`` is a fraction of a millivolt of output DM.
 
 Common-mode leakage servo
 -------------------------
 
 * An NMOS pair compares the mean of ``sump`` and ``sumn`` (two 8/8 um gates in
-  parallel) with ``vcm`` (two more). The sense gates are large for offset
-  (about 1 mV sigma), since the servo supplies their leakage anyway.
-* Both branch currents are mirrored to the output ``ctl``, which therefore
-  swings close to either rail. The mirrors are short (0.5 um), so their low
-  output resistance keeps the amplifier's gain, and the servo's loop gain, low.
+  parallel) with ``vcm`` (two more). The sense gates are large for offset.
+* Both branch currents are mirrored to the output ``ctl``. The mirrors are
+  short, so the amplifier's gain, and with it the servo's loop gain, is low.
 * ``ctl`` feeds each summing node through four anti-parallel pairs of
-  diode-connected ``sg13_lv_pmos w=2u l=64u``, each device in its own well tied
-  to its source. The small W/L keeps their zero-bias conductance, and so its
-  4kTG noise, low at fast_hot, and the large area keeps the two stacks matched.
-  In the settled operating point (20 ms transient, scratch ``op`` deck of the
-  whole preamplifier) ``ctl`` sits 0.17 V above the summing nodes at slow_cold,
-  0.08 V at tt and about 0.02 V below them at the hot corners.
-* At power-up the summing nodes start at 0 V, ``ctl`` goes to vdd and the
-  stacks conduct nanoamps, which charges C_T (about 20 pF per side) in a few
-  milliseconds (DR-3). If the electrode common mode kicks the nodes up, ``ctl``
-  goes to vss and the same stacks sink, so both directions are fast.
-* The servo acts on common mode only. Its two stacks hang on one ``ctl``, so a
-  differential signal sees ``ctl`` as AC ground and the virtual ground of the
-  summing nodes draws no signal current through them.
+  diode-connected ``sg13_lv_pmos w=2u l=64u``, each device in its own well.
+  At power-up or after an electrode CM step ``ctl`` swings to a rail and the
+  stacks conduct nanoamps, which charges C_T in milliseconds (DR-3).
+* At tt the servo runs with ``ctl`` near 0.97 V and the summing-node CM about
+  19 mV under VDD/2 (transient of the whole preamplifier, scratch deck), so its
+  DC error is set by its low gain.
+
+Pseudo-resistor stacks
+----------------------
+
+Four back-to-back elements per side still run from each summing node to the
+opposite output. They carry about a femtoamp and no longer set the corner.
 
 Figures
 -------
@@ -48,20 +80,9 @@ Figures
 All figures are from the schematic, run by ``signoff sim`` or ``signoff run``
 on ``signoff/pitgain.toml``; the README table names the run.
 
-* ``function`` prints ``vsum_cm_err_mv``, the mean summing-node common mode
-  against VDD/2 over the last 50 ms of the tone run.
-* ``servo`` breaks the servo loop at ``ctl`` and prints its phase margin.
-* ``startup`` ramps the supply with the summing nodes at 0 V and prints the time
-  until the outputs settle.
-
-Open points
------------
-
-* Injector mismatch converts the servo's answer to an input common mode into a
-  differential current, which limits CMRR at the hot corners
-  (``doc/failures/cmrr_servo.rst``).
-* A difference between the two sides' gate leakage flows through the stacks,
-  which saturate near a femtoamp, so a real part with a leakage mismatch of
-  tens of femtoamps would drift to a rail. The kit's mismatch models barely
-  move the gate current, so the mismatch run does not show it. A differential
-  servo is not built yet and is listed in ``signoff/pending``.
+* ``servo_dm`` and ``servo_cm`` break each loop inside ``pseudor`` at both
+  settings and print the phase margin and the crossover.
+* ``settle`` and ``leak`` settle without the tone for 3 s at steps of up to
+  10 ms and print the output DM, its drift over the last half second, the
+  summing-node CM and the 60 dB tone.
+* ``gain`` prints the high-pass corner, which is the DM servo's.

@@ -17,13 +17,25 @@ LOOPS = {
         "load": lambda tokens: tokens[2] in ("dp", "dn"),
         "figures": {"dm": "fvf_pm_dm_deg", "cm": "fvf_pm_cm_deg"},
         "sweep": "dec 20 1 1e9",
+        "gains": {"": 0},
     },
-    "servo": {
+    # The DM servo reads the outputs through its attenuator, so the probe sits at the
+    # attenuator's two ends. The main loop through Cf stays closed.
+    "servo_dm": {
+        "cell": "pseudor",
+        "nodes": ["outp", "outn"],
+        "load": lambda tokens: tokens[0].upper() in ("XAP1A", "XAN1B", "XCAP", "XCAN"),
+        "figures": {"dm": "servo_dm{gain}_pm_deg"},
+        "sweep": "dec 20 1e-4 1e4",
+        "gains": {"60": 1, "40": 0},
+    },
+    "servo_cm": {
         "cell": "pseudor",
         "nodes": ["ctl"],
         "load": lambda tokens: tokens[0].upper().startswith("XJ"),
-        "figures": {"cm": "servo_pm_deg"},
+        "figures": {"cm": "servo_cm{gain}_pm_deg"},
         "sweep": "dec 20 1e-5 1e5",
+        "gains": {"60": 1, "40": 0},
     },
 }
 
@@ -58,24 +70,25 @@ meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
 echo "{figure} = $&pm"
+echo "{crossing} = $&fc"
 """
 
 TOP = """{name} loop of pitgain
 .include {header}
 .include {netlist}
-{others}
 .include {root}/benches/fixture.spice
 .param vdd={vdd} g0v=0 g1v=0
 
 xbias ibias vcm vbnc vbp vdd 0 bias
 xcapin inp inn sump sumn outp outn g0 g1 vdd 0 capin
 xota sump sumn outp outn vcmfb ibias vbnc vbp vdd 0 {ota_ports}
-xpseudor sump sumn outp outn vcm ibias vbp vdd 0 {pseudor_ports}
+xpseudor sump sumn outp outn vcm ibias vbp g0 g1 vdd 0 {pseudor_ports}
 xcmfb outp outn vcm vcmfb ibias vbp vdd 0 cmfb
 {probes}
 .control
 set num_threads=1
 optran 0 0 0 2u 20m 0
+let vsup = @vdd[dc]
 {measures}
 .endc
 .end
@@ -105,24 +118,34 @@ def probed(netlist_text, loop):
     return "\n".join([header] + lines + [f".ends {cell}_probed"]) + "\n", extra
 
 
+def crossing_name(figure):
+    return re.sub(r"_pm(\w*)_deg$", r"_fc\1_hz", figure)
+
+
+def figure_names(loop):
+    return [figure.format(gain=gain) for gain in loop["gains"] for figure in loop["figures"].values()]
+
+
 def deck(name, loop, netlist_path, probed_ports):
     nodes = loop["nodes"]
     ports = {"ota": "ota", "pseudor": "pseudor"}
     ports[loop["cell"]] = " ".join(probed_ports) + f" {loop['cell']}_probed"
-    others = "\n".join(f".include {ROOT}/circuit/{cell}.spice"
-                       for cell in ("bias", "capin", "ota", "pseudor", "cmfb") if cell != loop["cell"])
     probes = "".join(PROBE.format(i=i, node=node) for i, node in enumerate(nodes))
     measures = []
-    for mode, figure in loop["figures"].items():
-        phase = 180 if mode == "dm" else 0
-        injections = "\n".join(f"alter @vpr{i}[acmag] = 1\nalter @vpr{i}[acphase] = {phase * i}\n"
-                               f"alter @ipr{i}[acmag] = 0" for i in range(len(nodes)))
-        currents = "\n".join(f"alter @vpr{i}[acmag] = 0\nalter @ipr{i}[acmag] = 1\n"
-                             f"alter @ipr{i}[acphase] = {phase * i}" for i in range(len(nodes)))
-        measures.append(MEASURE.format(figure=figure, injections=injections, currents=currents,
-                                       sweep=loop["sweep"], node=nodes[0]))
+    for gain, pins in loop["gains"].items():
+        measures.append(f"alter vg0 dc = {pins} * $&vsup\nalter vg1 dc = {pins} * $&vsup")
+        for mode, figure in loop["figures"].items():
+            phase = 180 if mode == "dm" else 0
+            injections = "\n".join(f"alter @vpr{i}[acmag] = 1\nalter @vpr{i}[acphase] = {phase * i}\n"
+                                   f"alter @ipr{i}[acmag] = 0" for i in range(len(nodes)))
+            currents = "\n".join(f"alter @vpr{i}[acmag] = 0\nalter @ipr{i}[acmag] = 1\n"
+                                 f"alter @ipr{i}[acphase] = {phase * i}" for i in range(len(nodes)))
+            figure = figure.format(gain=gain)
+            measures.append(MEASURE.format(figure=figure, crossing=crossing_name(figure),
+                                           injections=injections, currents=currents,
+                                           sweep=loop["sweep"], node=nodes[0]))
     return TOP.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,
-                      others=others, root=ROOT, vdd=os.environ["SIGNOFF_VDD"],
+                      root=ROOT, vdd=os.environ["SIGNOFF_VDD"],
                       ota_ports=ports["ota"], pseudor_ports=ports["pseudor"],
                       probes=probes, measures="\n".join(measures))
 
@@ -139,8 +162,9 @@ def main():
     deck_path.write_text(deck(name, loop, netlist_path, nodes))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, capture_output=True, text=True)
     (run_dir / f"{name}_loop.log").write_text(result.stdout + result.stderr)
-    wanted = list(loop["figures"].values())
-    figures = dict(re.findall(r"^(\w+_deg) = (\S+)$", result.stdout, re.M))
+    wanted = figure_names(loop)
+    wanted += [crossing_name(figure) for figure in wanted]
+    figures = dict(re.findall(r"^(\w+_(?:deg|hz)) = (\S+)$", result.stdout, re.M))
     failed = result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M)
     if failed or sorted(figures) != sorted(wanted):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-2000:])
@@ -148,6 +172,11 @@ def main():
     for figure in wanted:
         print(f"{figure} = {float(figures[figure]):.6g}")
 
+    # Worst setting
+    if len(loop["gains"]) > 1:
+        for mode, figure in loop["figures"].items():
+            worst = min(float(figures[figure.format(gain=gain)]) for gain in loop["gains"])
+            print(f"{figure.format(gain='')} = {worst:.6g}")
 
 if __name__ == "__main__":
     main()

@@ -92,14 +92,18 @@ with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
 
 | command | what it does |
 |---|---|
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the main job, about 30 minutes on 8 cores) |
-| `make test` | runs the pytest cases of the measurement code (`python3 -m pytest -q tests`) |
+| `make signoff` | draws the core, then runs `signoff run` on every configuration in `signoff/` (the main job) |
+| `make test` | runs the pytest cases of the measurement code and of the rule script (`python3 -m pytest -q tests`) |
+| `make gds` | draws `ota` and `bias` into `build/gds/` with `layout/pitgain_core.py` in KLayout |
+| `make check` | measures LU.b and the wide-metal space rules on both GDS files with `layout/check_rules.py` |
 | `make sim BENCH=gain CORNER=tt` | one bench at one corner while designing |
+| `make crossings` | each block's shortest benches at the other crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make gmid` | remakes the gm/ID tables in `tools/gmid/` |
 | `make leakage` | one-device gate-leakage runs of the input device (`doc/gate_leakage.rst`) |
 | `make plots` | remakes `doc/gain_tt.png` |
 
-`.ci/run` installs what it uses and runs `make test`, then `make signoff`.
+`.ci/run` installs what it uses and runs `make test`, `make gds`, `make check`,
+then `make signoff`.
 
 ## Documents
 
@@ -107,4 +111,6 @@ with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
   the test or run that covers it.
 * `doc/gate_leakage.rst`, `doc/summing_node.rst`, `doc/output_cm.rst`: design
   notes.
+* `doc/crossings.rst`: the shortest benches at the other crossings of the ranges.
+* `doc/layout_core.png`: the drawn `ota` and `bias` (made by `layout/plot_core.py`).
 * `doc/failures/`: one short note for each design failure met so far.
