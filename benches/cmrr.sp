@@ -11,14 +11,10 @@ set num_threads=1
 * state 20 ms after the sources are applied.
 optran 0 0 0 2u 20m 0
 
-* OPERATING POINT
 * A settled transient costs five minutes a sample and this row has 120 samples, so the
-* AC runs linearise the 20 ms state. Its output DM at 60 dB is printed.
+* AC runs linearise the 20 ms state. The settle bench judges the settled state.
 
 * 60 DB
-op
-let op_vod = v(outp) - v(outn)
-let op_vod60_mv = op_vod * 1000
 alter @vin[acmag] = 1
 alter @vecm[acmag] = 0
 ac lin 1 50 50
@@ -51,7 +47,6 @@ let worst = $cmrr60
 if cmrr40 < worst
   let worst = cmrr40
 end
-echo "op_vod60_mv = $&op_vod60_mv"
 echo "cmrr60_db = $cmrr60"
 echo "cmrr40_db = $&cmrr40"
 echo "cmrr_db = $&worst"

@@ -12,6 +12,12 @@ set num_threads=1
 optran 0 0 0 2u 20m 0
 * Steps of at most 5 ns, so a ringing inner loop up to tens of megahertz shows.
 tran 1n 200u 0 5n
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 199.9u
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 let vd = v(outp) - v(outn)
 meas tran v0 avg vd from=0 to=9u
 meas tran vfin avg vd from=180u to=200u

@@ -19,6 +19,12 @@ echo "op_vout_cm_v = $&vout_cm"
 
 * 0.4 mV peak differential, so 0.8 Vpp differential out at a ratio of 1000
 tran 20u 100m 50m
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 0.0999
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 linearize
 let vd = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2

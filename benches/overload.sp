@@ -15,6 +15,12 @@ optran 0 0 0 2u 20m 0
 * "timestep too small" when the tone or the gain pins switch.
 option chgtol=1e-16
 tran 0.5m 1.5 0 2m
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 1.499
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 let vd = v(outp) - v(outn)
 
 * AMPLITUDE BEFORE THE STEP

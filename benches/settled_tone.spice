@@ -14,6 +14,12 @@ optran 0 0 0 2u 20m 0
 * "timestep too small" when the tone or the gain pins switch.
 option chgtol=1e-16
 tran 1m 3.1 0 10m
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 3.099
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 let vd = v(outp) - v(outn)
 let vscm = (v(xdut.sump) + v(xdut.sumn)) / 2 - v(vdd) / 2
 

@@ -14,6 +14,12 @@ optran 0 0 0 2u 20m 0
 * Every node starts at 0 V. The supply ramps in 1 ms, the electrode CM sits at VDD/2
 * and the tone runs from t = 0.
 tran 50u 150m uic
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 0.1499
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 linearize
 let vocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 let vd = v(outp) - v(outn)

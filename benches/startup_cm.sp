@@ -15,6 +15,12 @@ optran 0 0 0 2u 20m 0
 * At 20 ms the electrode CM steps to VDD/2, and Ca kicks the summing nodes up by
 * about 0.6 V. Times below count from the step.
 tran 50u 170m uic
+* A run that stops early (timestep too small) must not be measured.
+let tlast = time[length(time) - 1]
+if tlast < 0.1699
+  echo "the transient stopped at $&tlast s"
+  quit 1
+end
 linearize
 let vocm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
 let vd = v(outp) - v(outn)

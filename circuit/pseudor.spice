@@ -145,14 +145,14 @@ XK10B k10m k10m yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XCKT ctd ka cap_cmim w=8.1u l=8.1u    ; 100 fF, above the integral pair's gate
 XCKB ka yr cap_cmim w=24.4u l=24.4u    ; 900 fF
 
-* INJECTOR TAILS AND COMMON-MODE SOURCES
+* INJECTOR TAILS
 * At 40 dB the feedback capacitance is 9.9 Cf, so every tail grows by the same factor:
 * g0 low adds three units and g1 low adds six, and the proportional tail half as much
 * again, because narrow tails carry less than their width. Crossover and zero then stay
 * near their 60 dB places.
-* The sources XDCP and XDCN return the pairs' common-mode sink to each summing node, and
-* as much again, which takes part of the gate leakage off the common-mode servo. Tail
-* currents and leakage both rise towards fast_hot, so the share follows the corner.
+* The pairs' common-mode sink is returned by the common-mode servo. Matched sources
+* from pp into the summing nodes were tried and removed: at slow_cold they turn on hard
+* while the supply ramps, and the start-up transient stopped with "timestep too small".
 XDS0 ds0 g0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDS1 ds1 g1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDP pt pp vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; proportional tail, 0.41 pA at 60 dB and tt
@@ -161,12 +161,6 @@ XDP1 pt pp ds1 vdd sg13_hv_pmos w=2.7u l=30u ng=1 as=0.918p ad=0.918p ps=6.08u p
 XDI it pp vdd vdd sg13_hv_pmos w=0.7u l=20u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u    ; integral tail, 0.77 pA at tt, the range
 XDI0 it pp ds0 vdd sg13_hv_pmos w=2.1u l=20u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XDI1 it pp ds1 vdd sg13_hv_pmos w=4.2u l=20u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
-XDCP sump pp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of both tails, doubled
-XDCP0 sump pp ds0 vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XDCP1 sump pp ds1 vdd sg13_hv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XDCN sumn pp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDCN0 sumn pp ds0 vdd sg13_hv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XDCN1 sumn pp ds1 vdd sg13_hv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * PROPORTIONAL AND INTEGRAL PAIRS
 * Both pairs share the output mirrors, which sink from the summing nodes. The proportional

@@ -93,7 +93,7 @@ are the wall time of each command.
      - pseudor
    * - servo_dm
      - 90
-     -
+     - pseudor
    * - gain
      - 93
      - capin, pseudor
@@ -109,8 +109,8 @@ are the wall time of each command.
 * ``capin``: function reads the 60 dB tone against the capacitor ratio. gain
   adds the 40 dB setting and the bandwidth.
 * ``pseudor``: gain holds fhp60_all, the high-pass corner that the
-  differential servo now sets, and servo_cm the phase margin of the
-  common-mode leakage servo. servo_dm was left out.
+  differential servo now sets, servo_dm the phase margin of that servo and
+  servo_cm the phase margin of the common-mode leakage servo.
 * ``cmfb``: function also holds output_cm. loop, which holds cm_pm, was left
   out.
 
@@ -145,16 +145,7 @@ A sweep takes about 27 minutes on two cores.
 Results
 -------
 
-The sweep was made on a copy of the work tree taken at 15:37 UTC, because the
-circuit and configuration were edited during the sweeps made in the tree. In
-the copy, ``make crossings`` ran ``signoff sim benches/crossings.toml openloop
-headroom supply function gain servo_cm --corner CROSSING --schematic --out
-build/crossings/CROSSING -j 2`` once at each crossing, at commit 6b3837f with
-uncommitted changes (``git status --short circuit`` lists ``ota.spice``,
-``pitgain.spice`` and ``pseudor.spice``). The SHA-256 of ``circuit/``,
-``benches/``, ``signoff/pitgain*.toml`` and the bench scripts in ``tools/``
-began 1b467780d7b1. Every figure is from the schematic. The make target exited
-with an error, because servo_cm_pm was not measured at fs_cold.
+Made by ``make crossings`` at commit d444cda, which ran ``signoff sim benches/crossings.toml openloop headroom supply function gain servo_dm servo_cm --corner CROSSING --schematic --out build/crossings/CROSSING -j 2`` once at each crossing. The SHA-256 of circuit/, benches/, signoff/pitgain*.toml and the bench scripts in tools/ began c72889e062e9. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +166,14 @@ with an error, because servo_cm_pm was not measured at fs_cold.
      - a0_stretch
      - ``openloop.a0_db``
      - at least 110 dB, stretch, spec at tt only
-     - **94.544 missed**
-     - **94.627 missed**
-     - **97.733 missed**
-     - **97.483 missed**
-     - **91.896 missed**
-     - **98.859 missed**
-     - **99.103 missed**
-     - **91.685 missed**
+     - **94.575 missed**
+     - **94.619 missed**
+     - **97.803 missed**
+     - **97.47 missed**
+     - **91.891 missed**
+     - **98.988 missed**
+     - **99.339 missed**
+     - **91.68 missed**
    * - ota
      - headroom
      - ``headroom.margin_mv``
@@ -199,166 +190,154 @@ with an error, because servo_cm_pm was not measured at fs_cold.
      - supply
      - ``supply.idd_ua``
      - at most 4 uA, spec at tt only
-     - 3.692 met
+     - 3.6919 met
      - 3.7969 met
-     - 3.4693 met
+     - 3.4682 met
      - 3.6658 met
      - 3.4161 met
-     - **4.0165 missed**
-     - 3.7996 met
+     - **4.0131 missed**
+     - 3.7949 met
      - 3.6121 met
    * - capin, cmfb
      - function_tt
      - ``function.tone60_err_db``
      - at least -0.5, at most 0.5 dB, spec at tt only
-     - -0.24122 met
-     - -0.13324 met
-     - **-6.5413 missed**
-     - -0.092654 met
-     - -0.16516 met
-     - **-19.35 missed**
-     - **-27.122 missed**
-     - -0.13822 met
+     - -0.027609 met
+     - -0.10035 met
+     - 0.11728 met
+     - -0.10638 met
+     - -0.18758 met
+     - 0.12194 met
+     - 0.25365 met
+     - -0.11583 met
    * - capin, cmfb
      - function
      - ``function.tone60_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.24122 met
-     - -0.13324 met
-     - **-6.5413 missed**
-     - -0.092654 met
-     - -0.16516 met
-     - **-19.35 missed**
-     - **-27.122 missed**
-     - -0.13822 met
+     - -0.027609 met
+     - -0.10035 met
+     - 0.11728 met
+     - -0.10638 met
+     - -0.18758 met
+     - 0.12194 met
+     - 0.25365 met
+     - -0.11583 met
    * - capin, cmfb
      - output_cm
      - ``function.vocm_err_mv``
      - at least -50, at most 50 mV
-     - 1.3121 met
-     - 2.9463 met
-     - 18.626 met
-     - 14.39 met
-     - 15.066 met
-     - 2.7645 met
-     - 10.492 met
-     - 18.106 met
+     - 1.2317 met
+     - 2.9307 met
+     - 16.563 met
+     - 14.363 met
+     - 15.048 met
+     - -0.79286 met
+     - -2.9552 met
+     - 18.097 met
    * - capin, pseudor
      - gain40
      - ``gain.gain40_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.01593 met
-     - -0.01117 met
-     - -0.01158 met
-     - -0.00685 met
-     - -0.03156 met
-     - 0.00125 met
-     - -0.0236 met
-     - -0.00832 met
+     - -0.01166 met
+     - -0.0095 met
+     - -0.00784 met
+     - -0.00425 met
+     - -0.03017 met
+     - 0.00583 met
+     - -0.02165 met
+     - -0.00718 met
    * - capin, pseudor
      - gain60
      - ``gain.gain60_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.16662 met
-     - -0.11979 met
-     - -0.1163 met
-     - -0.09719 met
-     - -0.20747 met
-     - -0.08027 met
-     - -0.12091 met
-     - -0.17917 met
+     - -0.16632 met
+     - -0.11082 met
+     - -0.11506 met
+     - -0.09032 met
+     - -0.19909 met
+     - -0.04365 met
+     - -0.12027 met
+     - -0.17199 met
    * - capin, pseudor
      - bw60
      - ``gain.bw60_hz``
      - at least 2000 Hz
-     - 3626 met
-     - 3129.4 met
+     - 3626.3 met
+     - 3122.6 met
      - 3497.6 met
-     - 2944.9 met
-     - 3538.6 met
-     - 3073.2 met
-     - 4364.6 met
-     - 2563 met
+     - 2940.2 met
+     - 3531.3 met
+     - 3047.9 met
+     - 4365.6 met
+     - 2558.2 met
    * - capin, pseudor
      - highpass
      - ``gain.fhp60_hz``
      - at most 1 Hz, spec at tt only
-     - 0.13648 met
-     - 0.84944 met
-     - 0.023997 met
-     - 0.32533 met
-     - **1.2595 missed**
-     - 0.014233 met
-     - 0.0086595 met
-     - **1.1384 missed**
+     - 0.20622 met
+     - **1.1426 missed**
+     - 0.14171 met
+     - 0.46334 met
+     - **1.6319 missed**
+     - 0.7491 met
+     - 0.15848 met
+     - **1.4588 missed**
    * - capin, pseudor
      - fhp60_all
      - ``gain.fhp60_hz``
      - at most 5 Hz
-     - 0.13648 met
-     - 0.84944 met
-     - 0.023997 met
-     - 0.32533 met
-     - 1.2595 met
-     - 0.014233 met
-     - 0.0086595 met
-     - 1.1384 met
+     - 0.20622 met
+     - 1.1426 met
+     - 0.14171 met
+     - 0.46334 met
+     - 1.6319 met
+     - 0.7491 met
+     - 0.15848 met
+     - 1.4588 met
+   * - pseudor
+     - servo_dm_pm
+     - ``servo_dm.servo_dm_pm_deg``
+     - at least 50 deg
+     - 78.163 met
+     - 77.288 met
+     - 81.433 met
+     - 77.357 met
+     - 81.079 met
+     - 82.807 met
+     - 61.261 met
+     - 84.239 met
    * - pseudor
      - servo_cm_pm
      - ``servo_cm.servo_cm_pm_deg``
      - at least 50 deg
-     - 114.15 met
-     - 107.33 met
+     - 114.2 met
+     - 106.48 met
      - **not measured**
-     - 108.94 met
-     - 107.86 met
-     - 130.57 met
-     - 125.13 met
-     - 106.7 met
+     - 107.44 met
+     - 107.46 met
+     - 119.93 met
+     - 128.5 met
+     - 106.28 met
 
 Findings
 --------
 
-* The preamplifier stops working in the function run at three cold
-  crossings. Over 75 to 100 ms the differential output sits far below zero
-  instead of swinging 0.8 Vpp around it, while the output CM stays within
-  19 mV of VDD/2.
+The sweep ran at commit d444cda, before the matched common-mode sources were
+removed from ``pseudor`` (``doc/failures/dm_servo.rst``, attempt 8). It was not
+run again after that change.
 
-  .. list-table::
-     :header-rows: 1
-
-     * - Crossing
-       - Output DM, 75 to 100 ms (V)
-       - tone60_err_db
-       - thd60_pct
-     * - fs_cold
-       - -1.019 to -0.643
-       - -6.54
-       - 29.5
-     * - ss_high
-       - -1.306 to -1.220
-       - -19.35
-       - 35.4
-     * - ss_bcs
-       - -1.046 to -1.010
-       - -27.12
-       - 25.0
-
-  The output DM is held at DC by the differential servo in ``pseudor`` (the
-  pseudo-resistors carry about a femtoamp), so we count these as ``pseudor``
-  failures. The runs do not show which device is at fault. The gain rows,
-  from an AC run, are met at the same crossings. At sf_cold the
-  output is offset as well (-0.538 to 0.240 V, 1.1 % THD), though the tone
-  is still within 0.25 dB.
-* At fs_cold the common-mode leakage servo in ``pseudor`` has almost no loop
-  gain. servo_cm printed a phase margin of 168.9 deg at a crossover of
-  0.021 Hz at the 60 dB setting, and no crossover at 40 dB, so servo_cm_pm
-  is not measured. A copy of its deck with the loop gain printed (in our run
-  folder, not in the project) peaks at +0.34 dB at 60 dB and at -1.38 dB at
-  40 dB, between 10 uHz and 100 kHz.
-* Typical-only rows judged at the crossings: supply reads 4.017 uA at
-  ss_high against 4 uA, and highpass reads 1.26 Hz at ff_low and 1.14 Hz at
-  ff_wcs against 1 Hz. fhp60_all (at most 5 Hz) is met everywhere. The
-  a0_stretch row is missed at every crossing (91.7 to 99.1 dB), as at tt.
-* Every other row is met. The smallest margins are headroom at ff_low
-  (110 mV), bw60 at ff_wcs (2563 Hz) and output_cm at fs_cold (18.6 mV).
+* Every binding row that holds at every corner is met at all eight crossings,
+  with one exception: at fs_cold the common-mode leakage servo in ``pseudor``
+  has no loop-gain crossover at 40 dB, so ``servo_cm_pm`` is not measured
+  there. The CM servo's gain is lowest at slow NMOS and cold, where its sense
+  pair and mirrors run on the least current. Listed in ``signoff/pending``.
+* The function run holds its tone within 0.26 dB at every crossing, and the
+  output CM within 18.1 mV of VDD/2.
+* Rows that the specification states at tt only are judged here too and
+  miss at some crossings: supply is 4.01 uA at ss_high (1.32 V), and the
+  high-pass corner is 1.14, 1.63 and 1.46 Hz at sf_hot, ff_low and ff_wcs
+  against the 1 Hz of the tt row. The 5 Hz row for every corner is met
+  everywhere. The open-loop gain stretch row (110 dB at tt) is missed at
+  every crossing, 91.7 to 99.3 dB.
+* ``make crossings`` exits with an error because of the misses and the
+  figure not measured at fs_cold. That is its designed behaviour.

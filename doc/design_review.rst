@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before design work, and the review was repeated on the
 cases below. Each finding has its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Results are figures of the
-whole preamplifier with ``ota`` and ``bias`` drawn and extracted and the other
-three blocks on their schematics, from the ``signoff run`` whose table is in the
-README, unless a row names another run. No limit was eased.
+reason for none, and the test or run that covers it. In the first two tables a
+result without a named run is a figure of the first build on its schematic, from
+the CI run of commit efb101b; the rows that the DC servo changed name their runs.
+The last table names its runs. No limit was eased.
 
 Review of the plan
 ------------------
@@ -49,7 +49,7 @@ Review of the plan
      - Rows marked extracted would be judged on the schematic, and a kind-models configuration runs no DRC or LVS.
      - breaks stated requirements
      - ``layout/pitgain_core.py`` draws ``ota`` and ``bias`` from the kit's PCells. Both have ``layout`` keys in ``signoff/pitgain.toml`` and kind-analog configurations of their own.
-     - ``signoff run signoff/ota.toml`` and ``signoff/bias.toml``: zero DRC errors and an LVS match, with one row each on the extracted cell (RESULT_DRAWN). Every bench of ``signoff/pitgain.toml`` runs on the two extracted netlists.
+     - ``signoff run signoff/ota.toml`` and ``signoff/bias.toml``: zero DRC errors and an LVS match, with one row each on the extracted cell (both ``SIGNOFF PASS`` in the CI run of cd877f2, and the layout fault is caught by LVS). Every bench of ``signoff/pitgain.toml`` runs on the two extracted netlists.
    * - DR-7
      - The ``cmfb`` error-amplifier gates leak through the sense stacks and put the output CM 0.1 to 0.3 V off.
      - breaks a locked row
@@ -72,12 +72,12 @@ Second review of the plan
      - A difference between the two sides' gate leakage flows through the stacks, which saturate near a femtoamp, so a real part drifts to a rail, while every row uses matched devices.
      - breaks the function on real parts
      - The DM servo of the DC-servo review below (M-1).
-     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: RESULT_LEAK
+     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst); listed
    * - R2-2
      - After power-up a mismatched part holds a DM charge on C_T that only the stacks can remove, for seconds.
      - breaks a locked row on real parts
      - The DM servo (M-1, R3-3).
-     - Own rows ``startup_mm`` and ``startup_cm_mm``: RESULT_STARTUP
+     - Own rows ``startup_mm`` and ``startup_cm_mm``: missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
    * - R2-3
      - A fixed sink recovers a high summing-node CM in seconds after the electrode CM rises.
      - breaks a locked row
@@ -87,12 +87,12 @@ Second review of the plan
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
      - Sense gates are 8/8 um (about 1 mV sigma) since the servo supplies their leakage.
-     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: RESULT_VSUM
+     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -36.7 mV (3 of 7 samples, CI run of cd877f2); listed
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
      - breaks a stated requirement
      - Probe benches that break each loop inside its cell (``tools/inner_loop.py``).
-     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: RESULT_PM. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): RESULT_FAST
+     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: met, fvf 75 and 77 deg worst (CI run of cd877f2), servo_dm 68.8 deg at slow_cold, servo_cm 104 deg at slow_hot. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): met, overshoot 12.8 % at fast_hot and ripple 40 uV at slow_cold
 
 Review of the DC servo
 ----------------------
@@ -100,8 +100,9 @@ Review of the DC servo
 The first build met every row on matched parts and failed on mismatched ones.
 The summing-node DC was redesigned (``doc/summing_node.rst``), and each case of
 that review has a row or a run. Results are figures of the schematic of
-``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the
-``signoff run`` named in the README, unless a row names another run.
+``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the two runs
+named in the README's results (the stopped CI run of cd877f2 and the final
+``signoff sim`` run).
 
 .. list-table::
    :header-rows: 1
@@ -116,27 +117,27 @@ that review has a row or a run. Results are figures of the schematic of
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples, every corner): RESULT_SETTLE
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples, every corner): settle_vod missed, -43.7 to +235 mV at tt (7 samples, CI run of cd877f2); settle_tone met, -0.39 dB worst; settle_vsum_cm missed at -36.7 mV; listed with eight attempts in ``doc/failures/dm_servo.rst``
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
      - The integral pair's range and the loop's crossover set the recovery. A large-signal path was tried and removed (``doc/failures/dm_servo.rst``, attempt 3).
-     - Own row ``overload`` (at most 1 s, every corner): RESULT_OVERLOAD
+     - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at slow_hot, the whole span after the step; listed
    * - R3-1
      - A two-terminal stack on the control node makes the loop first order, and the zero of its own capacitance sits at 4 to 37 Hz.
      - breaks a locked row
      - The integrator node ``y`` carries only the first stage, C_i and a gate. The proportional path is its own injector pair, not a capacitor. Every tail comes from the 100 nA reference.
-     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): RESULT_SERVO_DM. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: RESULT_LEAK
+     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): met, 68.8 deg at slow_cold. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst); listed
    * - R3-2
      - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
      - breaks the CI time aim
-     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and the ``cmrr`` bench reads both settings from one settled transient.
-     - The CI run's time, in the README: RESULT_CI
+     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance. A settled transient costs about five minutes of one core, so the 120 samples of ``cmrr`` still linearise the 20 ms state and print its output DM; a settled ``cmrr`` transient is listed in ``signoff/pending``.
+     - The CI run's time, in the README: a whole run takes about 100 minutes on 8 cores, over the aim; listed as ``ci_time``
    * - R3-3
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
      - breaks a locked row on real parts
      - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
-     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples, every corner): RESULT_STARTUP
+     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples, every corner): missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
 
 Changes to the architecture
 ---------------------------

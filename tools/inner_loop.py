@@ -178,5 +178,6 @@ def main():
             worst = min(float(figures[figure.format(gain=gain)]) for gain in loop["gains"])
             print(f"{figure.format(gain='')} = {worst:.6g}")
 
+
 if __name__ == "__main__":
     main()

@@ -28,3 +28,12 @@ Attempts, each a full ``cmrr`` run on the schematic:
 
 The row stays open. The next step is to reference the servo to the electrode
 common mode through matched capacitors, so it does not answer at 50 Hz at all.
+
+A fifth attempt came with the differential DC servo, whose matched sources
+returned part of the gate leakage to each summing node, so the common-mode servo
+carried less current and answered a 50 Hz common mode with less conductance.
+The ``cmrr`` bench of a CI run on the schematic of ``pseudor`` with the drawn
+``ota`` and ``bias`` (commit cd877f2) gave a worst of 49.9 dB at fast_hot
+sample 2, 5 of the 120 samples under 55 dB, and 60.3 dB at tt. Those sources
+were removed afterwards to mend the start-up at slow_cold
+(``doc/failures/dm_servo.rst``), and ``cmrr`` did not run again in this form.

@@ -55,5 +55,12 @@ runs are scratch decks outside the project; the figures below are from them.
    large-signal path of attempt 3 returned with a 1:3000 ratio and 40 pA, which
    took the part off the rail in 1 s. After that the loop rings for seconds, so
    a mismatched part that starts from a rail is not within 20 mV at 3 s.
+8. The CI run of the commit before this note stopped the matched start-up run
+   at slow_cold with "timestep too small" 0.3 ms into the supply ramp, and
+   signoff still read its figures (149.975 ms). Cause: the matched sources
+   that returned the pairs' common-mode sink to the summing nodes, found by
+   removing parts one at a time (start-up then 2.7 ms, as before the servo).
+   Fix: the sources were removed, and every transient bench now stops with an
+   error when its run ends early.
 
 What stays open is listed in ``signoff/pending`` with its figures.

@@ -5,7 +5,7 @@ electrodes on IHP SG13G2, built from `sg13_lv` devices at 1.2 V. Two static
 pins set 40 dB or 60 dB. The core is a flipped-voltage-follower (FVF)
 gm-enhanced OTA after *An FVF-Based Gm-Enhanced Fully Balanced Preamplifier*
 (Faraji Baghtash and Kargar, Section 2), carried from 0.6 V and nanoamp bias in
-180 nm to 1.2 V and about 3.5 uA in SG13G2.
+180 nm to 1.2 V and about 3.6 uA in SG13G2.
 
 ```
   inp --10k--+   g1 g0                                    +--> outp, 5 pF (ADC)
@@ -19,7 +19,7 @@ gm-enhanced OTA after *An FVF-Based Gm-Enhanced Fully Balanced Preamplifier*
              ^        ^       |    +------------------+   |
   inn --10k--+        |   +---+-----+    ^         ^      |
                       +---| pseudor |    | bias    | vcmfb
-              outp/outn   | stacks, |  +-+------+  +-----+----+
+              outp/outn   | DM and  |  +-+------+  +-----+----+
                           | CM servo|<-|  bias  |->|   cmfb   |<-- outp/outn
                           +---------+  | mirrors|  +----------+
                             ^ vcm      | VDD/2  |
@@ -29,59 +29,88 @@ gm-enhanced OTA after *An FVF-Based Gm-Enhanced Fully Balanced Preamplifier*
 
 | block | file | job |
 |---|---|---|
-| `ota` | `circuit/ota.spice` | folded FVF input stage with R_X between the X nodes, local CMFB through MR1/MR2, plain second stage, Miller Cc |
-| `bias` | `circuit/bias.spice` | `vbn`, `vbp`, `vbnc` from the 100 nA reference, `vcm` = VDD/2 |
+| `ota` | `circuit/ota.spice` | folded FVF input stage with R_X between the X nodes, local CMFB through MR1/MR2, plain second stage, Miller Cc; drawn in `layout/pitgain_core.py` |
+| `bias` | `circuit/bias.spice` | `vbn`, `vbp`, `vbnc` from the 100 nA reference, `vcm` = VDD/2; drawn in `layout/pitgain_core.py` |
 | `capin` | `circuit/capin.spice` | cap_cmim input array and Cf, gain switches and their inverters |
-| `pseudor` | `circuit/pseudor.spice` | pseudo-resistor stacks across Cf, common-mode leakage servo of the summing nodes |
+| `pseudor` | `circuit/pseudor.spice` | differential DC servo with integral action, common-mode leakage servo of the summing nodes, pseudo-resistor stacks across Cf |
 | `cmfb` | `circuit/cmfb.spice` | output CM sense (stacks and cap_cmim) and error amplifier into the second stage |
 | `pitgain` | `circuit/pitgain.spice` | top level with estimated wire loads, ports `inp inn outp outn ibias g0 g1 vdd vss` |
+
+![ota and bias as drawn](doc/layout_core.png)
 
 Every block is a hand-written SPICE subcircuit with the reason for each size
 beside the device. The benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Every figure below is from the transistor-level schematic: no block is drawn
-yet, so the rows the specification marks "extracted" are judged on the
-schematic for now. The table is `build/signoff/pitgain/spec/table.md` of the
-`signoff run signoff/pitgain.toml` that `.ci/run` made on a clean clone of
-commit efb101b (2026-12-25). "Worst" is the worst corner or mismatch sample;
-the corners are tt, slow_cold, slow_hot and fast_hot of the limits file.
+The OTA and the bias block are drawn and extracted; `capin`, `pseudor` and
+`cmfb` are simulated on their schematics with estimated wire loads. Every figure
+below is from transistor-level ngspice runs through `signoff`, never from a
+model. No complete `signoff run` exists for the final commit: a CI run of
+commit cd877f2 was stopped after its AC benches and part of the settling runs,
+because the start-up run at slow_cold had stopped early and still been read, and
+the matched sources of `pseudor` that caused it were then removed. The table
+therefore names its source run for each row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| closed-loop gain at 40 Hz against the capacitor ratio 100 (40 dB setting), extracted OTA | at least -0.5, at most 0.5 | -0.03336 | dB | fast_hot | -0.03336 | -0.00012 | met on the schematic |
-| closed-loop gain at 40 Hz against the capacitor ratio 1000 (60 dB setting), extracted OTA | at least -0.5, at most 0.5 | -0.21578 | dB | fast_hot | -0.21578 | -0.09398 | met on the schematic |
-| upper -3 dB frequency at the 60 dB setting, extracted | at least 2000 | 2565.7 | Hz | slow_hot | 2565.7 | 3638.7 | met on the schematic |
-| lower -3 dB frequency at the 60 dB setting, set by the pseudo-resistors and Cf | at most 1 | 0.10418 | Hz | tt | 0.10418 | 0.10418 | met on the schematic |
-| phase margin of the differential loop at the 40 dB setting, extracted | at least 50 | 59.588 | deg | fast_hot | 59.588 | 71.903 | met on the schematic |
-| phase margin of the output common-mode feedback loop | at least 50 | 70.971 | deg | slow_cold | 70.971 | 79.728 | met on the schematic |
-| input-referred noise at 1 kHz at the 60 dB setting, source resistors included, .noise on the extracted netlist | at most 150 | 135.4 | nV/rtHz | slow_hot | 112.55 | 135.4 | met on the schematic |
-| CMRR at 50 Hz untrimmed, worst gain setting, every sample of a fixed-seed mismatch run with capacitor mismatch | at least 55 | 51.687 | dB | fast_hot sample 11 | 51.687 | 98.607 | missed on the schematic |
-| CMRR under mismatch, stretch | at least 70 | 51.687 | dB | fast_hot sample 11 | 51.687 | 98.607 | missed on the schematic (stretch) |
-| idle supply current from a transient, the 100 nA bias reference included | at most 4 | 3.5755 | uA | tt | 3.5755 | 3.5755 | met on the schematic |
-| OTA open-loop DC gain, stretch | at least 110 | 96.572 | dB | tt | 96.572 | 96.572 | missed on the schematic (stretch) |
-| input-CM window of the FVF stage around VDD/2: the smaller of the distances by which the OTA input CM can move down and up from VDD/2 before the OTA gain at 10 Hz falls 1 dB | at least 0 | 40 | mV | slow_hot | 40 | 200 | met on the schematic |
-| whole circuit in transient: 40 Hz tone at the 60 dB setting, 0.8 Vpp differential out, gain against the capacitor ratio | at least -0.5, at most 0.5 | -0.13459 | dB | tt | -0.13459 | -0.13459 | met on the schematic |
-| whole circuit in transient at every corner, as function_tt | at least -0.5, at most 0.5 | -0.23289 | dB | fast_hot | -0.23289 | -0.087178 | met on the schematic |
-| output common mode against VDD/2 during the function run | at least -50, at most 50 | 18.102 | mV | fast_hot | -4.771 | 18.102 | met on the schematic |
-| from a supply ramp out of 0 V with the 40 Hz tone on: time until the output CM stays within 20 mV of VDD/2 and the tone's differential amplitude within 1 dB of its final value | at most 100 | 2.625 | ms | slow_cold | 0.975 | 2.625 | met on the schematic |
-| Verilog-A model against the extracted transistors: magnitude of the difference in 60 dB gain at 40 Hz | at most 0.2 |  | dB |  |  |  | not measured |
-| lower -3 dB frequency at the 60 dB setting at every corner, so the 40 Hz gain keeps its margin where the pseudo-resistors are weakest | at most 5 | 0.47295 | Hz | fast_hot | 0.002968 | 0.47295 | met on the schematic |
-| phase margin of the inner FVF loop of the input stage, broken between its drain node and the shunt and mirror gates, differential excitation | at least 50 | 84.306 | deg | fast_hot | 84.306 | 102.5 | met on the schematic |
-| phase margin of the inner FVF loop, common-mode excitation | at least 50 | 75.386 | deg | slow_cold | 75.386 | 77.398 | met on the schematic |
-| phase margin of the summing-node common-mode leakage servo, broken at its amplifier output | at least 50 | 103.94 | deg | slow_hot | 103.94 | 129.6 | met on the schematic |
-| after start-up with the electrodes at 0 V, an electrode CM step to VDD/2 kicks the summing nodes up by about 0.6 V: time until the output CM stays within 20 mV of VDD/2 and the tone within 1 dB, as the startup row | at most 100 | 1.125 | ms | slow_cold | 0 | 1.125 | met on the schematic |
+* **CI cd877f2**: `.ci/run` on a clean clone of cd877f2, stopped after 65
+  minutes (`signoff run signoff/pitgain.toml`, partial). `pseudor` still had the
+  matched common-mode sources. `signoff run signoff/ota.toml` and
+  `signoff/bias.toml` in the same run ended `SIGNOFF PASS` (zero DRC errors, LVS
+  match, layout fault caught).
+* **final**: `signoff sim signoff/pitgain.toml startup startup_cm function
+  supply headroom servo_dm servo_cm gain leak overload fast_step --samples 10`
+  on the final tree, every corner, extracted `ota` and `bias`.
+
+| Row | Limit | Worst | Unit | Where | Status | Run |
+|---|---|---|---|---|---|---|
+| gain40 | at least -0.5, at most 0.5 | -0.02692 | dB | fast_hot | met | final |
+| gain60 | at least -0.5, at most 0.5 | -0.1786 | dB | fast_hot | met | final |
+| bw60 | at least 2000 | 2498 | Hz | slow_hot | met | final |
+| highpass | at most 1 | 0.557 | Hz | tt | met | final |
+| pm40 | at least 50 | 55.17 | deg | fast_hot | met | CI cd877f2 |
+| cm_pm | at least 50 | 69.2 | deg | slow_cold | met | CI cd877f2 |
+| noise60 | at most 150 | 136.3 | nV/rtHz | slow_hot | met | CI cd877f2 |
+| cmrr | at least 55 | 49.86 | dB | fast_hot sample 2 (120 samples) | missed, 5 of 120 | CI cd877f2 |
+| cmrr_stretch | at least 70 | 49.86 | dB | fast_hot sample 2 (120 samples) | missed (stretch), 67 of 120 | CI cd877f2 |
+| supply | at most 4 | 3.647 | uA | tt | met | final |
+| a0_stretch | at least 110 | 96.57 | dB | tt | missed (stretch) | CI cd877f2 |
+| headroom | at least 0 | 40 | mV | slow_hot | met | final |
+| function_tt | at least -0.5, at most 0.5 | -0.3345 | dB | tt | met | final |
+| function | at least -0.5, at most 0.5 | -0.4254 | dB | fast_hot | met | final |
+| output_cm | at least -50, at most 50 | 17.6 | mV | fast_hot | met | final |
+| startup | at most 100 | 2.675 | ms | slow_cold | met | final |
+| model | at most 0.2 | | dB | | not measured | |
+| fhp60_all | at most 5 | 2.304 | Hz | fast_hot | met | final |
+| fvf_pm | at least 50 | 75.28 | deg | fast_hot | met | CI cd877f2 |
+| fvf_cm_pm | at least 50 | 76.76 | deg | slow_cold | met | CI cd877f2 |
+| servo_dm_pm | at least 50 | 68.78 | deg | slow_cold | met | final |
+| servo_cm_pm | at least 50 | 104.4 | deg | slow_hot | met | final |
+| startup_cm | at most 100 | 25 | ms | slow_hot | met | final |
+| settle_vod | at least -20, at most 20 | 235.1 | mV | tt sample 2 (7 samples) | missed, 7 of 7 | CI cd877f2 |
+| settle_tone | at least -0.5, at most 0.5 | -0.3905 | dB | tt sample 6 (7 samples) | met | CI cd877f2 |
+| settle_vsum_cm | at least -20, at most 20 | -36.75 | mV | tt sample 2 (7 samples) | missed, 3 of 7 | CI cd877f2 |
+| leak_vod | at least -20, at most 20 | 729.7 | mV | slow_cold | missed, 3 of 4 | final |
+| leak_tone | at least -0.5, at most 0.5 | -0.1855 | dB | fast_hot | met | final |
+| overload | at most 1 | 1.3 | s | slow_hot | missed, 2 of 3 | final |
+| startup_mm | at most 100 | 149.7 | ms | tt sample 9 (10 samples) | missed, 4 of 10 | final |
+| startup_cm_mm | at most 100 | 146.2 | ms | tt sample 9 (10 samples) | missed, 7 of 10 | final |
+| fast_step_overshoot | at most 25 | 12.78 | % | fast_hot | met | final |
+| fast_step_ripple | at most 1 | 0.0404 | mV | slow_cold | met | final |
+
+The corners are tt, slow_cold, slow_hot and fast_hot of the limits file;
+"worst" is the worst corner or mismatch sample. The crossings of the ranges are
+in `doc/crossings.rst`.
 
 ![closed-loop gain at tt](doc/gain_tt.png)
 
 The plot is generated by `tools/plot_gain.py` (`make plots`) from an AC run of
-the schematic at tt, with the bench fixture of `benches/gain.sp`.
+the schematic at tt with the first build's `pseudor`, and was not made again.
 
-The run ends `SIGNOFF OPEN`: CMRR under mismatch misses at fast_hot and tt
-(`doc/failures/cmrr_servo.rst`), and the Verilog-A model is not built. Both
-stand in `signoff/pending` with the layout and the other parts not built yet.
-The last five rows are the project's own.
+Open items, each with its figure, are in `signoff/pending`. The largest are the
+settled output DM of mismatched parts, which still rings at 3 s, recovery from
+a 300 mV electrode step and start-up of mismatched parts, which take longer than
+their limits, and CMRR at fast_hot. The Verilog-A model and the datasheet are
+not built.
 
 ## Commands
 
