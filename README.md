@@ -59,7 +59,8 @@ therefore names its source run for each row.
   match, layout fault caught).
 * **final**: `signoff sim signoff/pitgain.toml startup startup_cm function
   supply headroom servo_dm servo_cm gain leak overload fast_step --samples 10`
-  on the final tree, every corner, extracted `ota` and `bias`.
+  on the final tree: every corner, mismatch samples at tt, extracted `ota` and
+  `bias`.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
