@@ -117,7 +117,7 @@ named in the README's results (the stopped CI run of cd877f2 and the final
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples, every corner): settle_vod missed, -43.7 to +235 mV at tt (7 samples, CI run of cd877f2); settle_tone met, -0.39 dB worst; settle_vsum_cm missed at -36.7 mV; listed with eight attempts in ``doc/failures/dm_servo.rst``
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -43.7 to +235 mV at tt (7 samples, CI run of cd877f2); settle_tone met, -0.39 dB worst; settle_vsum_cm missed at -36.7 mV; listed with eight attempts in ``doc/failures/dm_servo.rst``
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
@@ -137,7 +137,7 @@ named in the README's results (the stopped CI run of cd877f2 and the final
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
      - breaks a locked row on real parts
      - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
-     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples, every corner): missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
+     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at tt): missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
 
 Changes to the architecture
 ---------------------------
