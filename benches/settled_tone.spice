@@ -11,7 +11,7 @@ set num_threads=1
 optran 0 0 0 2u 20m 0
 * A femtocoulomb on a summing node is 50 mV of output DM, so the charge tolerance
 * drops from its 10 fC default to 0.1 fC. A tighter value stops the run with
-* "timestep too small" when the tone or the gain pins switch.
+* "timestep too small" where the tone or an electrode step starts.
 option chgtol=1e-16
 tran 1m 3.1 0 10m
 * A run that stops early (timestep too small) must not be measured.

@@ -32,7 +32,7 @@ runs are scratch decks outside the project; the figures below are from them.
    Cause: with the 10 fC default, a femtocoulomb error on a summing node is
    50 mV of output DM. Fix: every transient that judges the servo sets
    ``chgtol=1e-16``; 1e-18 stopped runs with "timestep too small" where a tone
-   or the gain pins switch, and a tighter ``abstol`` cost three to ten times
+   or a step starts, and a tighter ``abstol`` cost three to ten times
    the run time.
 5. The loop probe read a crossover of 1 mHz and the gain bench 0.18 Hz.
    Cause: the picoamp reference node ``pp`` carries about 1 pF of tail gates
