@@ -39,7 +39,10 @@ gm-enhanced OTA after *An FVF-Based Gm-Enhanced Fully Balanced Preamplifier*
 ![ota and bias as drawn](doc/layout_core.png)
 
 Every block is a hand-written SPICE subcircuit with the reason for each size
-beside the device. The benches are plain ngspice decks in `benches/`.
+beside the device. The benches are plain ngspice decks in `benches/`. The layout
+script draws with KLayout's own database module rather than gdstk: the kit's
+PCells place only inside KLayout, so one process holds the devices and the
+wiring and no GDS passes between two libraries.
 
 ## Results
 
