@@ -87,7 +87,7 @@ Second review of the plan
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
      - Sense gates are 8/8 um (about 1 mV sigma) since the servo supplies their leakage.
-     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -36.7 mV (3 of 7 samples, CI run of cd877f2); listed
+     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -46.9 mV (3 of 10 samples, final ``signoff sim`` run); listed
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
      - breaks a stated requirement
@@ -117,7 +117,7 @@ named in the README's results (the stopped CI run of cd877f2 and the final
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -43.7 to +235 mV at tt (7 samples, CI run of cd877f2); settle_tone met, -0.39 dB worst; settle_vsum_cm missed at -36.7 mV; listed with eight attempts in ``doc/failures/dm_servo.rst``
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -360 to +203 mV at tt (9 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.66 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); final ``signoff sim`` run, listed with eight attempts in ``doc/failures/dm_servo.rst``
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event

@@ -62,8 +62,8 @@ therefore names its source run for each row.
   match, layout fault caught).
 * **final**: `signoff sim signoff/pitgain.toml startup startup_cm function
   supply headroom servo_dm servo_cm gain leak overload fast_step --samples 10`
-  on the final tree: every corner, mismatch samples at tt, extracted `ota` and
-  `bias`.
+  on the final tree, and the same command for `settle`: every corner, mismatch
+  samples at tt, extracted `ota` and `bias`.
 
 | Row | Limit | Worst | Unit | Where | Status | Run |
 |---|---|---|---|---|---|---|
@@ -90,9 +90,9 @@ therefore names its source run for each row.
 | servo_dm_pm | at least 50 | 68.78 | deg | slow_cold | met | final |
 | servo_cm_pm | at least 50 | 104.4 | deg | slow_hot | met | final |
 | startup_cm | at most 100 | 25 | ms | slow_hot | met | final |
-| settle_vod | at least -20, at most 20 | 235.1 | mV | tt sample 2 (7 samples) | missed, 7 of 7 | CI cd877f2 |
-| settle_tone | at least -0.5, at most 0.5 | -0.3905 | dB | tt sample 6 (7 samples) | met | CI cd877f2 |
-| settle_vsum_cm | at least -20, at most 20 | -36.75 | mV | tt sample 2 (7 samples) | missed, 3 of 7 | CI cd877f2 |
+| settle_vod | at least -20, at most 20 | -360.2 | mV | tt sample 9 (10 samples) | missed, 9 of 10 | final |
+| settle_tone | at least -0.5, at most 0.5 | -0.6593 | dB | tt sample 9 (10 samples) | missed, 1 of 10 | final |
+| settle_vsum_cm | at least -20, at most 20 | -46.89 | mV | tt sample 2 (10 samples) | missed, 3 of 10 | final |
 | leak_vod | at least -20, at most 20 | 729.7 | mV | slow_cold | missed, 3 of 4 | final |
 | leak_tone | at least -0.5, at most 0.5 | -0.1855 | dB | fast_hot | met | final |
 | overload | at most 1 | 1.3 | s | slow_hot | missed, 2 of 3 | final |
