@@ -28,7 +28,7 @@ xwcmfb vcmfb 0 cparasitic c=10f
 set num_threads=1
 * The pseudo-resistor stacks of cmfb and pseudor defeat Newton, so the operating
 * point is the state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 op
 let vbn_mv = 1000 * v(ibias)
 let vbnc_mv = 1000 * v(vbnc)

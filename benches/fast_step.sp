@@ -9,7 +9,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 .control
 set num_threads=1
 * Each operating point is the state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 * Steps of at most 5 ns, so a ringing inner loop up to tens of megahertz shows.
 tran 1n 200u 0 5n
 * A run that stops early (timestep too small) must not be measured.

@@ -10,7 +10,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 set num_threads=1
 * The pA-level summing-node loops defeat Newton, so every operating point is the
 * state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 op
 let vsum_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
 let vout_cm = (v(outp) + v(outn)) / 2

@@ -27,7 +27,7 @@ iprn 0 outn dc 0 ac 0
 set num_threads=1
 * The pA-level summing-node loops defeat Newton, so every operating point is the
 * state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 * Two injections per loop: voltage, then current. The driver and load impedances and the
 * forward gain follow from the four readings, so T = -K Zl / (Zl + Zd).
 let vsup = @vdd[dc]

@@ -8,7 +8,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 set num_threads=1
 * The pA-level summing-node loops defeat Newton, so every operating point is the
 * state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 alter @vin[acmag] = 1
 noise v(outp, outn) vin lin 1 1000 1000
 let vn60_nv = inoise_spectrum * 1e9

@@ -36,7 +36,7 @@ ecm vcmfb 0 vol='max(0.1, min(0.8, 0.3 + 20*(v(op) + v(on) - v(vdd))))'
 set num_threads=1
 * The MR strings defeat Newton, so the operating point is the state 20 ms
 * after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 op
 let vocm_err_mv = 1000 * (0.5 * (v(op) + v(on)) - 0.5 * v(vdd))
 let vodm_mv = 1000 * (v(op) - v(on))

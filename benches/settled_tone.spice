@@ -8,7 +8,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 .control
 set num_threads=1
 * Each operating point is the state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 * A femtocoulomb on a summing node is 50 mV of output DM, so the charge tolerance
 * drops from its 10 fC default to 0.1 fC. A tighter value stops the run with
 * "timestep too small" where the tone or an electrode step starts.

@@ -10,11 +10,13 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 set num_threads=1
 * The pA-level summing-node loops defeat Newton, so every operating point is the
 * state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 * Every node starts at 0 V and the supply ramps in 1 ms with the electrodes at 0 V.
 * At 20 ms the electrode CM steps to VDD/2, and Ca kicks the summing nodes up by
 * about 0.6 V. Times below count from the step.
-tran 50u 170m uic
+* Steps of at most 20 us: at 50 us, mismatched parts at slow_cold stopped with
+* "timestep too small" 0.3 ms into the supply ramp.
+tran 50u 170m 0 20u uic
 * A run that stops early (timestep too small) must not be measured.
 let tlast = time[length(time) - 1]
 if tlast < 0.1699

@@ -9,7 +9,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 set num_threads=1
 * The pA-level summing-node loops defeat Newton, so every operating point is the
 * state 20 ms after the sources are applied.
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 * The idle current is read from a transient, since a failed op would go unnoticed.
 tran 50u 20m
 meas tran idd avg i(vdd) from=10m to=20m

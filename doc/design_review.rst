@@ -121,7 +121,7 @@ named in the README's results (the stopped CI run of cd877f2 and the final
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
-     - The integral pair's range and the loop's crossover set the recovery. A large-signal path was tried and removed (``doc/failures/dm_servo.rst``, attempt 3).
+     - Two pairs with a 1:3000 W/L step drive the integrator with up to 40 pA once the output DM passes about 1 V (``doc/failures/dm_servo.rst``, attempts 3 and 7). Comparator-switched summing-node sinks and an integrator boost were tried in a scratch copy and not adopted (attempts 9 and 10).
      - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at slow_hot, the whole span after the step; listed
    * - R3-1
      - A two-terminal stack on the control node makes the loop first order, and the zero of its own capacitance sits at 4 to 37 Hz.

@@ -87,7 +87,7 @@ xcmfb outp outn vcm vcmfb ibias vbp vdd 0 cmfb
 {probes}
 .control
 set num_threads=1
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 let vsup = @vdd[dc]
 {measures}
 .endc

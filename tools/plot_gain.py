@@ -25,7 +25,7 @@ xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
 .save outp outn
 .control
 set num_threads=1
-optran 0 0 0 2u 20m 0
+optran 0 0 0 10u 20m 0
 set appendwrite
 alter @vin[acmag] = 1
 ac dec 20 1e-3 1e6

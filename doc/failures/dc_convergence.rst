@@ -11,7 +11,14 @@ Cause: the summing nodes are held by picoamp currents through stacks of
 femtoamp elements, which gives Newton's method nothing to grip. A deck with the
 stacks replaced by resistors converges directly.
 
-Fix: every bench starts with ``optran 0 0 0 2u 20m 0``, so its operating point
+Fix: every bench starts with ``optran 0 0 0 10u 20m 0``, so its operating point
 is the state 20 ms after the sources are applied, reached by a transient with
-steps of at most 2 us. Larger steps stopped with "timestep too small" in some
-mismatch samples. Each bench prints the operating point it relies on.
+steps of at most 10 us. Each bench prints the operating point it relies on.
+
+The first build stepped at 2 us, and the operating point then took most of a
+``cmrr`` sample's three core-minutes. At 20 us, five of the 120 ``cmrr``
+samples stopped with "timestep too small" and the common-mode servo's loop at
+tt showed no crossover at 60 dB (a whole ``signoff run`` at 20 us). At 10 us
+those five samples ran, within 0.4 dB of the same samples at 5 us and within
+1.1 dB of two of them at 2 us, and the servo_cm crossover at tt was 0.73 Hz
+against 0.74 Hz at 5 us (scratch runs of the same decks).

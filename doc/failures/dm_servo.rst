@@ -2,11 +2,13 @@ Differential DC servo
 =====================
 
 The first build had no DC path for the summing-node DM: a mismatched part
-railed within a second. The servo in ``pseudor`` took five schematic versions
-to reach the design now in place. Each was judged at tt on the whole
-preamplifier with a transient of 3 s from the 20 ms operating point, matched,
-with a 0.3 pA bench current from ``sump`` and with fixed-seed mismatch. The
-runs are scratch decks outside the project; the figures below are from them.
+railed within a second. The servo in ``pseudor`` took eight schematic versions
+to reach the design now in place, and two more were tried in a scratch copy.
+Attempts 1 to 8 were judged at tt on the whole preamplifier with a transient of
+3 s from the 20 ms operating point, matched, with a 0.3 pA bench current from
+``sump`` and with fixed-seed mismatch; attempts 9 and 10 with shorter runs, as
+given. The runs are scratch decks outside the project; the figures below are
+from them.
 
 1. A Miller integrator on the output DM, a 1 pF cap_cmim C_p from its output
    to ``sump`` and a dummy from ``sumn`` to vss, and a replica-biased injector
@@ -62,5 +64,48 @@ runs are scratch decks outside the project; the figures below are from them.
    removing parts one at a time (start-up then 2.7 ms, as before the servo).
    Fix: the sources were removed, and every transient bench now stops with an
    error when its run ends early.
+
+9. A sharper large-signal path replaced the 1:3000 pairs in a scratch copy of
+   ``pseudor``: two window comparators on the gip/gin taps (a pair with a 1:14
+   W/L step and a mirror load, 40 pA tails from ``pp``), each driving a
+   current-limited sink of 6 to 8 pA on one summing node and a nanoamp boost
+   of the integrator's tail. With the output DM ramped at 10 V/s the
+   comparators switched at 0.54, 0.57, 0.61 and 0.63 V at tt, slow_cold,
+   slow_hot and fast_hot, and released 0.07 to 0.26 V lower. On the whole
+   preamplifier at tt (1 s from the 20 ms state) the matched part went from
+   -276 mV to +177 mV, and three of four mismatched parts sat near a threshold
+   (+428, +318 and -504 mV at 1 s). Cause: inside the window the integrator
+   is still slew-limited. Its pair saturates beyond about 0.27 V of output DM,
+   and below a picoamp into 40 pF it moves ctd by about 25 mV/s, so the loop
+   cannot leave the threshold faster than the boost lets it, and the boost
+   only acts outside the window. Fix: not adopted. The next attempt is an
+   integrator whose slew current is not its small-signal tail (a degenerated
+   input stage), so that the loop is linear across the whole window.
+
+10. In the same scratch copy, two more comparators with a 1:7 W/L step
+    switched the integrator boost alone, so that it would act before the sinks.
+    On two mismatched parts at tt one went from +419 mV at 50 ms to -245 mV at
+    0.2 s, and both transients stopped with "timestep too small" (at 0.27 s and
+    0.085 s) where the boost switched. Cause: a switched boost of a slow loop
+    overruns by the boost rate times the comparator's release delay, and its
+    edges stiffen the transient. Fix: not adopted. A boost must grow smoothly
+    with the error.
+
+The attempts bound what a 3 s settling run can show. The proportional path's
+conductance is 2 pi f_c Cf, about 0.09 pA per volt of output DM at 0.6 Hz, so
+any DM current above about 35 fA leaves the window until the integral path has
+taken it over. With the zero at most a third of the crossover, a linear settle
+from the window edge (0.4 V) to 20 mV takes at least ln(20)/(2 pi f_c/3), 2.4 s
+at f_c = 0.6 Hz, which leaves well under a second for the large-signal phase.
+
+Continued to 10 s without the tone (two mismatched parts at tt, operating
+point at 20 us steps, tran steps up to 36 ms), the output DM kept wandering by a
+few hundred millivolts on a time scale of seconds: -1085 mV at 50 ms, +414 mV at
+3.5 s and +79 mV at 10 s for one part, and -884, +249 and +104 mV for the other.
+With the large-signal pairs removed from the same two parts the wander stayed
+(+791 mV at 5 s, -266 and -10 mV at 10 s), so it is not the large-signal path.
+Whether it is the loop itself or ngspice's charge control at the picoamp nodes
+was not settled: the same run with reltol 1e-5 reached 0.6 s in 17 minutes and
+was stopped.
 
 What stays open is listed in ``signoff/pending`` with its figures.

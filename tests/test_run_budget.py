@@ -1,0 +1,49 @@
+import os
+import subprocess
+import sys
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "tools" / "run_budget.py"
+
+
+def make_run(spec, bench, where, start, end):
+    folder = spec / bench / where
+    folder.mkdir(parents=True)
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    deck.write_text("* deck\n")
+    log.write_text("done\n")
+    os.utime(deck, (start, start))
+    os.utime(log, (end, end))
+
+
+def run(spec):
+    return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True)
+
+
+def test_budget_sums_runs_per_bench(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "cmrr", "tt_sample_1", 1000, 1060)
+    make_run(spec, "cmrr", "slow_cold_sample_1", 1000, 1120)
+    make_run(spec, "gain", "tt", 1000, 1030)
+    result = run(spec)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    cmrr = next(line for line in lines if line.startswith("cmrr"))
+    assert cmrr.split() == ["cmrr", "2", "3.0", "120", "120"]
+    gain = next(line for line in lines if line.startswith("gain"))
+    assert gain.split() == ["gain", "1", "0.5", "30", "none"]
+    assert next(line for line in lines if line.startswith("all")).split() == ["all", "3", "3.5"]
+
+
+def test_budget_fails_without_runs(tmp_path):
+    (tmp_path / "spec").mkdir()
+    result = run(tmp_path / "spec")
+    assert result.returncode != 0
+    assert "no bench runs" in result.stderr
+
+
+def test_budget_fails_without_folder(tmp_path):
+    result = run(tmp_path / "missing")
+    assert result.returncode != 0
