@@ -23,9 +23,9 @@ cservo servo 0 1e3
 .control
 set num_threads=1
 * The CMFB sense stacks defeat Newton at slow_cold, so every operating point is the
-* state 10 ms after the sources are applied. There is no picoamp node here, so
-* 10 us steps are safe.
-optran 0 0 0 10u 10m 0
+* state 10 ms after the sources are applied. At 10 us steps the fs crossing at 1.32 V
+* and 85 C stopped with "timestep too small", so the steps are 5 us.
+optran 0 0 0 5u 10m 0
 let vmid = @vicm[dc]
 set vmid = "$&vmid"
 ac lin 1 10 10

@@ -82,17 +82,17 @@ Second review of the plan
      - A fixed sink recovers a high summing-node CM in seconds after the electrode CM rises.
      - breaks a locked row
      - The servo output swings to either rail and the injectors conduct alike both ways (``doc/failures/servo_sink.rst``).
-     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 1.1 ms (``signoff sim`` of the bench at the four corners). The kick leaves a DM offset near 0.2 V at tt that decays with the high-pass time constant; no row limits it yet.
+     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 25 ms at slow_hot (local run of 5b3cd77). The kick leaves a DM offset near 0.2 V at tt that decays with the high-pass time constant; no row limits it yet.
    * - R2-4
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
      - Sense gates are 8/8 um (about 1 mV sigma) since the servo supplies their leakage.
-     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -46.9 mV (3 of 10 samples, final ``signoff sim`` run); listed
+     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -46.9 mV (3 of 10 samples, local run of 5b3cd77); listed
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
      - breaks a stated requirement
      - Probe benches that break each loop inside its cell (``tools/inner_loop.py``).
-     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: met, fvf 75 and 77 deg worst (CI run of cd877f2), servo_dm 68.8 deg at slow_cold, servo_cm 104 deg at slow_hot. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): met, overshoot 12.8 % at fast_hot and ripple 40 uV at slow_cold
+     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: met, fvf 75 and 77 deg worst, servo_dm 69.2 deg at slow_cold, servo_cm 104 deg at slow_hot. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): met, overshoot 12.8 % at fast_hot and ripple 48 uV at slow_cold (local run of 5b3cd77)
 
 Review of the DC servo
 ----------------------
@@ -100,9 +100,8 @@ Review of the DC servo
 The first build met every row on matched parts and failed on mismatched ones.
 The summing-node DC was redesigned (``doc/summing_node.rst``), and each case of
 that review has a row or a run. Results are figures of the schematic of
-``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the two runs
-named in the README's results (the stopped CI run of cd877f2 and the final
-``signoff sim`` run).
+``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the local
+``signoff run`` of the tree of commit 5b3cd77 that the README's results name.
 
 .. list-table::
    :header-rows: 1
@@ -117,27 +116,27 @@ named in the README's results (the stopped CI run of cd877f2 and the final
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -360 to +203 mV at tt (9 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.66 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); final ``signoff sim`` run, listed with eight attempts in ``doc/failures/dm_servo.rst``
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -520 to +338 mV (10 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.52 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); listed with ten attempts in ``doc/failures/dm_servo.rst``. Two samples run on to 10 s still wandered by hundreds of millivolts.
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
      - Two pairs with a 1:3000 W/L step drive the integrator with up to 40 pA once the output DM passes about 1 V (``doc/failures/dm_servo.rst``, attempts 3 and 7). Comparator-switched summing-node sinks and an integrator boost were tried in a scratch copy and not adopted (attempts 9 and 10).
-     - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at slow_hot, the whole span after the step; listed
+     - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at tt, slow_cold and slow_hot, the whole span after the step, and 0.23 s at fast_hot; listed
    * - R3-1
      - A two-terminal stack on the control node makes the loop first order, and the zero of its own capacitance sits at 4 to 37 Hz.
      - breaks a locked row
      - The integrator node ``y`` carries only the first stage, C_i and a gate. The proportional path is its own injector pair, not a capacitor. Every tail comes from the 100 nA reference.
-     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): met, 68.8 deg at slow_cold. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst); listed
+     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): met, 69.2 deg at slow_cold. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: leak_vod missed at every corner (735 mV at slow_cold after 3 s), leak_tone met (-0.29 dB worst); listed
    * - R3-2
      - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
      - breaks the CI time aim
-     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance. A settled transient costs about five minutes of one core, so the 120 samples of ``cmrr`` still linearise the 20 ms state and print its output DM; a settled ``cmrr`` transient is listed in ``signoff/pending``.
-     - The CI run's time, in the README: a whole run takes about 100 minutes on 8 cores, over the aim; listed as ``ci_time``
+     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and every operating point steps at 10 us instead of 2 us. A settled transient costs about five minutes of one core, so the 120 samples of ``cmrr`` still linearise the 20 ms state; a settled ``cmrr`` is listed in ``signoff/pending``.
+     - The run's time, in the README and ``doc/run_budget.rst``: the local ``signoff run`` of 5b3cd77 took 28 minutes on 8 cores (207 core-minutes), against 58 minutes for the landing CI run of 4149177. The settle rows run at tt only, listed
    * - R3-3
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
      - breaks a locked row on real parts
      - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
-     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at tt): missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
+     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at every corner): missed, 137.6 ms at slow_hot and 146.8 ms at tt (14 of 40 and 21 of 40 samples past 100 ms); listed
 
 Changes to the architecture
 ---------------------------

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Same fixture as the gain bench, at tt, with both settings in one raw file.
 DECK = f"""pitgain closed-loop gain at tt
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27

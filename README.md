@@ -47,74 +47,78 @@ wiring and no GDS passes between two libraries.
 ## Results
 
 The OTA and the bias block are drawn and extracted; `capin`, `pseudor` and
-`cmfb` are simulated on their schematics with estimated wire loads. Every figure
-below is from transistor-level ngspice runs through `signoff`, never from a
-model. No complete `signoff run` exists for the final commit: a CI run of
-commit cd877f2 was stopped after its AC benches and part of the settling runs,
-because the start-up run at slow_cold had stopped early and still been read, and
-the matched sources of `pseudor` that caused it were then removed. The table
-therefore names its source run for each row.
+`cmfb` are simulated on their schematics with estimated wire loads. Every bench
+of the preamplifier runs on the two extracted netlists. Every figure below is
+from transistor-level ngspice runs through `signoff`, never from a model.
 
-* **CI cd877f2**: `.ci/run` on a clean clone of cd877f2, stopped after 65
-  minutes (`signoff run signoff/pitgain.toml`, partial). `pseudor` still had the
-  matched common-mode sources. `signoff run signoff/ota.toml` and
-  `signoff/bias.toml` in the same run ended `SIGNOFF PASS` (zero DRC errors, LVS
-  match, layout fault caught).
-* **final**: `signoff sim signoff/pitgain.toml startup startup_cm function
-  supply headroom servo_dm servo_cm gain leak overload fast_step --samples 10`
-  on the final tree, and the same command for `settle`: every corner, mismatch
-  samples at tt, extracted `ota` and `bias`.
+The table is printed by `tools/results_table.py build/signoff/pitgain/report.json`
+after a local `signoff run signoff/pitgain.toml` of the tree of commit 5b3cd77
+(`SIGNOFF OPEN`, every failing row listed in `signoff/pending`). Mismatch rows
+give the sample, and "listed" marks a row that is open in `signoff/pending`
+with its reason. The stretch rows were missed in the same run: `cmrr_stretch`
+50.3 dB against 70 (59 of 120 samples under 70 dB) and `a0_stretch` 96.6 dB at
+tt against 110. `signoff run signoff/ota.toml` and `signoff/bias.toml` ended
+`SIGNOFF PASS` in the CI run of commit cd877f2 (zero DRC errors, LVS match,
+the layout fault caught), and the layout, the two blocks and their
+configurations have not changed since.
 
-| Row | Limit | Worst | Unit | Where | Status | Run |
-|---|---|---|---|---|---|---|
-| gain40 | at least -0.5, at most 0.5 | -0.02692 | dB | fast_hot | met | final |
-| gain60 | at least -0.5, at most 0.5 | -0.1786 | dB | fast_hot | met | final |
-| bw60 | at least 2000 | 2498 | Hz | slow_hot | met | final |
-| highpass | at most 1 | 0.557 | Hz | tt | met | final |
-| pm40 | at least 50 | 55.17 | deg | fast_hot | met | CI cd877f2 |
-| cm_pm | at least 50 | 69.2 | deg | slow_cold | met | CI cd877f2 |
-| noise60 | at most 150 | 136.3 | nV/rtHz | slow_hot | met | CI cd877f2 |
-| cmrr | at least 55 | 49.86 | dB | fast_hot sample 2 (120 samples) | missed, 5 of 120 | CI cd877f2 |
-| cmrr_stretch | at least 70 | 49.86 | dB | fast_hot sample 2 (120 samples) | missed (stretch), 67 of 120 | CI cd877f2 |
-| supply | at most 4 | 3.647 | uA | tt | met | final |
-| a0_stretch | at least 110 | 96.57 | dB | tt | missed (stretch) | CI cd877f2 |
-| headroom | at least 0 | 40 | mV | slow_hot | met | final |
-| function_tt | at least -0.5, at most 0.5 | -0.3345 | dB | tt | met | final |
-| function | at least -0.5, at most 0.5 | -0.4254 | dB | fast_hot | met | final |
-| output_cm | at least -50, at most 50 | 17.6 | mV | fast_hot | met | final |
-| startup | at most 100 | 2.675 | ms | slow_cold | met | final |
-| model | at most 0.2 | | dB | | not measured | |
-| fhp60_all | at most 5 | 2.304 | Hz | fast_hot | met | final |
-| fvf_pm | at least 50 | 75.28 | deg | fast_hot | met | CI cd877f2 |
-| fvf_cm_pm | at least 50 | 76.76 | deg | slow_cold | met | CI cd877f2 |
-| servo_dm_pm | at least 50 | 68.78 | deg | slow_cold | met | final |
-| servo_cm_pm | at least 50 | 104.4 | deg | slow_hot | met | final |
-| startup_cm | at most 100 | 25 | ms | slow_hot | met | final |
-| settle_vod | at least -20, at most 20 | -360.2 | mV | tt sample 9 (10 samples) | missed, 9 of 10 | final |
-| settle_tone | at least -0.5, at most 0.5 | -0.6593 | dB | tt sample 9 (10 samples) | missed, 1 of 10 | final |
-| settle_vsum_cm | at least -20, at most 20 | -46.89 | mV | tt sample 2 (10 samples) | missed, 3 of 10 | final |
-| leak_vod | at least -20, at most 20 | 729.7 | mV | slow_cold | missed, 3 of 4 | final |
-| leak_tone | at least -0.5, at most 0.5 | -0.1855 | dB | fast_hot | met | final |
-| overload | at most 1 | 1.3 | s | slow_hot | missed, 2 of 3 | final |
-| startup_mm | at most 100 | 149.7 | ms | tt sample 9 (10 samples) | missed, 4 of 10 | final |
-| startup_cm_mm | at most 100 | 146.2 | ms | tt sample 9 (10 samples) | missed, 7 of 10 | final |
-| fast_step_overshoot | at most 25 | 12.78 | % | fast_hot | met | final |
-| fast_step_ripple | at most 1 | 0.0404 | mV | slow_cold | met | final |
+After that run the headroom bench's operating point moved from 10 us to 5 us
+steps, because the fs crossing at 1.32 V and 85 C stopped at 10 us;
+`signoff sim signoff/pitgain.toml headroom` at the four corners then gave the
+same margins (40 to 200 mV).
 
-The corners are tt, slow_cold, slow_hot and fast_hot of the limits file;
-"worst" is the worst corner or mismatch sample. The crossings of the ranges are
-in `doc/crossings.rst`.
+That run took 28 minutes on 8 cores, and `doc/run_budget.rst` gives the
+core-minutes of each bench. The whole `.ci/run` adds the pytest cases, the
+layout and the two drawn blocks' own runs to it.
+
+| Row | Status | Worst figure, limit and spread |
+|---|---|---|
+| gain40 | met | -0.0271 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.0271 to 0.00666 |
+| gain60 | met | -0.17873 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.17873 to -0.0718 |
+| bw60 | met | 2497.73 Hz (at least 2000) at slow_hot; 4 values from 2497.7 to 3551.6 |
+| highpass | met | 0.553201 Hz (at most 1) at tt |
+| pm40 | met | 55.1335 deg (at least 50) at fast_hot; 4 values from 55.133 to 69.06 |
+| cm_pm | met | 69.2614 deg (at least 50) at slow_cold; 4 values from 69.261 to 78.418 |
+| noise60 | met | 136.009 nV/rtHz (at most 150) at slow_hot; 4 values from 112.87 to 136.01 |
+| cmrr | missed, listed | 50.2757 dB (at least 55) at fast_hot sample 27; 120 values from 50.276 to 94.937, 5 outside |
+| supply | met | 3.64698 uA (at most 4) at tt |
+| headroom | met | 40 mV (at least 0) at slow_hot; 4 values from 40 to 200 |
+| function_tt | met | -0.257213 dB (at least -0.5, at most 0.5) at tt |
+| function | met | -0.413659 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.41366 to 0.084249 |
+| output_cm | met | 17.5986 mV (at least -50, at most 50) at fast_hot; 4 values from -4.8016 to 17.599 |
+| startup | met | 2.675 ms (at most 100) at slow_cold; 4 values from 0.975 to 2.675 |
+| model | missed, listed | there is no [[bench]] named model yet |
+| fhp60_all | met | 2.30342 Hz (at most 5) at fast_hot; 4 values from 0.30714 to 2.3034 |
+| fvf_pm | met | 75.201 deg (at least 50) at fast_hot; 4 values from 75.201 to 97.082 |
+| fvf_cm_pm | met | 76.7683 deg (at least 50) at slow_cold; 4 values from 76.768 to 78.828 |
+| servo_dm_pm | met | 69.2107 deg (at least 50) at slow_cold; 4 values from 69.211 to 84.069 |
+| servo_cm_pm | met | 104.36 deg (at least 50) at slow_hot; 4 values from 104.36 to 122.72 |
+| startup_cm | met | 25 ms (at most 100) at slow_hot; 4 values from 0 to 25 |
+| settle_vod | missed, listed | -519.53 mV (at least -20, at most 20) at tt sample 3; 10 values from -519.53 to 338.44, 10 outside |
+| settle_tone | missed, listed | -0.520479 dB (at least -0.5, at most 0.5) at tt sample 3; 10 values from -0.52048 to 0.319, 1 outside |
+| settle_vsum_cm | missed, listed | -46.8755 mV (at least -20, at most 20) at tt sample 2; 10 values from -46.876 to -5.337, 3 outside |
+| leak_vod | missed, listed | 735.407 mV (at least -20, at most 20) at slow_cold; 4 values from -685.39 to 735.41, 4 outside |
+| leak_tone | met | -0.286457 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.28646 to 0.083413 |
+| overload | missed, listed | 1.3 s (at most 1) at tt; 4 values from 0.225 to 1.3, 3 outside |
+| startup_mm | missed, listed | 137.625 ms (at most 100) at slow_hot sample 5; 40 values from 0.525 to 137.62, 14 outside |
+| startup_cm_mm | missed, listed | 146.825 ms (at most 100) at tt sample 5; 40 values from 0 to 146.82, 21 outside |
+| fast_step_overshoot | met | 12.7916 % (at most 25) at fast_hot; 4 values from 1.3231 to 12.792 |
+| fast_step_ripple | met | 0.04778 mV (at most 1) at slow_cold; 4 values from 0.00127 to 0.04778 |
+
+The corners are tt, slow_cold, slow_hot and fast_hot of the limits file. The
+crossings of the ranges are in `doc/crossings.rst`.
 
 ![closed-loop gain at tt](doc/gain_tt.png)
 
 The plot is generated by `tools/plot_gain.py` (`make plots`) from an AC run of
-the schematic at tt with the first build's `pseudor`, and was not made again.
+the whole schematic (OTA and bias included, not extracted) at tt with the DC
+servo of commit 5b3cd77, from its 20 ms operating point.
 
 Open items, each with its figure, are in `signoff/pending`. The largest are the
-settled output DM of mismatched parts, which still rings at 3 s, recovery from
-a 300 mV electrode step and start-up of mismatched parts, which take longer than
-their limits, and CMRR at fast_hot. The Verilog-A model and the datasheet are
-not built.
+output DM of mismatched parts, which still wanders by hundreds of millivolts
+after 3 s and after 10 s, recovery from a 300 mV electrode step and start-up of
+mismatched parts, which take longer than their limits, and CMRR at fast_hot. The
+Verilog-A model and the datasheet are not built.
 
 ## Commands
 
@@ -134,6 +138,7 @@ with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
 | `make gmid` | remakes the gm/ID tables in `tools/gmid/` |
 | `make leakage` | one-device gate-leakage runs of the input device (`doc/gate_leakage.rst`) |
 | `make plots` | remakes `doc/gain_tt.png` |
+| `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`) |
 
 `.ci/run` installs what it uses and runs `make test`, `make gds`, `make check`,
 then `make signoff`.
@@ -145,5 +150,6 @@ then `make signoff`.
 * `doc/gate_leakage.rst`, `doc/summing_node.rst`, `doc/output_cm.rst`: design
   notes.
 * `doc/crossings.rst`: the shortest benches at the other crossings of the ranges.
+* `doc/run_budget.rst`: core-minutes per bench of a whole run.
 * `doc/layout_core.png`: the drawn `ota` and `bias` (made by `layout/plot_core.py`).
 * `doc/failures/`: one short note for each design failure met so far.
