@@ -63,7 +63,8 @@ Crossings
 Testbenches
 -----------
 
-Each candidate testbench was timed once at tt with ``signoff sim
+Each candidate testbench was timed once at tt (at commit d444cda, with 2 us
+operating-point steps) with ``signoff sim
 signoff/pitgain.toml BENCH --corner tt --schematic``, two at a time. The times
 are the wall time of each command.
 
@@ -140,12 +141,12 @@ per crossing with the chosen testbenches and writes the table below to
   configuration or bench scripts change during the sweep. In the last case no
   table is written.
 
-A sweep takes about 27 minutes on two cores.
+A sweep takes about 14 minutes with three jobs.
 
 Results
 -------
 
-Made by ``make crossings`` at commit d444cda, which ran ``signoff sim benches/crossings.toml openloop headroom supply function gain servo_dm servo_cm --corner CROSSING --schematic --out build/crossings/CROSSING -j 2`` once at each crossing. The SHA-256 of circuit/, benches/, signoff/pitgain*.toml and the bench scripts in tools/ began c72889e062e9. Every figure is from the schematic.
+Made by ``make crossings`` at commit 2311321, which ran ``signoff sim benches/crossings.toml openloop headroom supply function gain servo_dm servo_cm --corner CROSSING --schematic --out build/crossings/CROSSING -j 3`` once at each crossing. The SHA-256 of circuit/, benches/, signoff/pitgain*.toml and the bench scripts in tools/ began 95b31926efb3. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -166,14 +167,14 @@ Made by ``make crossings`` at commit d444cda, which ran ``signoff sim benches/cr
      - a0_stretch
      - ``openloop.a0_db``
      - at least 110 dB, stretch, spec at tt only
-     - **94.575 missed**
-     - **94.619 missed**
-     - **97.803 missed**
-     - **97.47 missed**
-     - **91.891 missed**
-     - **98.988 missed**
-     - **99.339 missed**
-     - **91.68 missed**
+     - **94.596 missed**
+     - **94.636 missed**
+     - **97.821 missed**
+     - **97.498 missed**
+     - **91.902 missed**
+     - **99.012 missed**
+     - **99.365 missed**
+     - **91.69 missed**
    * - ota
      - headroom
      - ``headroom.margin_mv``
@@ -190,154 +191,156 @@ Made by ``make crossings`` at commit d444cda, which ran ``signoff sim benches/cr
      - supply
      - ``supply.idd_ua``
      - at most 4 uA, spec at tt only
-     - 3.6919 met
-     - 3.7969 met
+     - 3.692 met
+     - 3.7971 met
      - 3.4682 met
-     - 3.6658 met
-     - 3.4161 met
-     - **4.0131 missed**
-     - 3.7949 met
-     - 3.6121 met
+     - 3.666 met
+     - 3.4162 met
+     - **4.0132 missed**
+     - 3.7953 met
+     - 3.6122 met
    * - capin, cmfb
      - function_tt
      - ``function.tone60_err_db``
      - at least -0.5, at most 0.5 dB, spec at tt only
-     - -0.027609 met
-     - -0.10035 met
-     - 0.11728 met
-     - -0.10638 met
-     - -0.18758 met
-     - 0.12194 met
-     - 0.25365 met
-     - -0.11583 met
+     - -0.055481 met
+     - -0.10683 met
+     - 0.084104 met
+     - -0.11825 met
+     - -0.18293 met
+     - 0.1636 met
+     - 0.34331 met
+     - -0.16369 met
    * - capin, cmfb
      - function
      - ``function.tone60_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.027609 met
-     - -0.10035 met
-     - 0.11728 met
-     - -0.10638 met
-     - -0.18758 met
-     - 0.12194 met
-     - 0.25365 met
-     - -0.11583 met
+     - -0.055481 met
+     - -0.10683 met
+     - 0.084104 met
+     - -0.11825 met
+     - -0.18293 met
+     - 0.1636 met
+     - 0.34331 met
+     - -0.16369 met
    * - capin, cmfb
      - output_cm
      - ``function.vocm_err_mv``
      - at least -50, at most 50 mV
-     - 1.2317 met
-     - 2.9307 met
-     - 16.563 met
-     - 14.363 met
-     - 15.048 met
-     - -0.79286 met
-     - -2.9552 met
-     - 18.097 met
+     - 1.304 met
+     - 2.9793 met
+     - 16.219 met
+     - 14.432 met
+     - 15.091 met
+     - -0.78995 met
+     - -1.4302 met
+     - 18.127 met
    * - capin, pseudor
      - gain40
      - ``gain.gain40_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.01166 met
-     - -0.0095 met
-     - -0.00784 met
-     - -0.00425 met
-     - -0.03017 met
-     - 0.00583 met
-     - -0.02165 met
-     - -0.00718 met
+     - -0.0116 met
+     - -0.00945 met
+     - -0.00786 met
+     - -0.00419 met
+     - -0.02996 met
+     - 0.00585 met
+     - -0.02164 met
+     - -0.00726 met
    * - capin, pseudor
      - gain60
      - ``gain.gain60_err_db``
      - at least -0.5, at most 0.5 dB
-     - -0.16632 met
-     - -0.11082 met
-     - -0.11506 met
-     - -0.09032 met
-     - -0.19909 met
-     - -0.04365 met
-     - -0.12027 met
-     - -0.17199 met
+     - -0.16401 met
+     - -0.10578 met
+     - -0.11205 met
+     - -0.07821 met
+     - -0.19682 met
+     - 0.0064 met
+     - -0.11877 met
+     - -0.16869 met
    * - capin, pseudor
      - bw60
      - ``gain.bw60_hz``
      - at least 2000 Hz
-     - 3626.3 met
-     - 3122.6 met
-     - 3497.6 met
-     - 2940.2 met
-     - 3531.3 met
-     - 3047.9 met
-     - 4365.6 met
+     - 3625.8 met
+     - 3121.9 met
+     - 3496.5 met
+     - 2934.8 met
+     - 3532.5 met
+     - 3013.7 met
+     - 4366.3 met
      - 2558.2 met
    * - capin, pseudor
      - highpass
      - ``gain.fhp60_hz``
      - at most 1 Hz, spec at tt only
-     - 0.20622 met
-     - **1.1426 missed**
-     - 0.14171 met
-     - 0.46334 met
-     - **1.6319 missed**
-     - 0.7491 met
-     - 0.15848 met
-     - **1.4588 missed**
+     - 0.35418 met
+     - **1.8482 missed**
+     - 0.23785 met
+     - 0.87863 met
+     - **2.2511 missed**
+     - 0.92448 met
+     - 0.22992 met
+     - **2.0319 missed**
    * - capin, pseudor
      - fhp60_all
      - ``gain.fhp60_hz``
      - at most 5 Hz
-     - 0.20622 met
-     - 1.1426 met
-     - 0.14171 met
-     - 0.46334 met
-     - 1.6319 met
-     - 0.7491 met
-     - 0.15848 met
-     - 1.4588 met
+     - 0.35418 met
+     - 1.8482 met
+     - 0.23785 met
+     - 0.87863 met
+     - 2.2511 met
+     - 0.92448 met
+     - 0.22992 met
+     - 2.0319 met
    * - pseudor
      - servo_dm_pm
      - ``servo_dm.servo_dm_pm_deg``
      - at least 50 deg
-     - 78.163 met
-     - 77.288 met
-     - 81.433 met
-     - 77.357 met
-     - 81.079 met
-     - 82.807 met
-     - 61.261 met
-     - 84.239 met
+     - 77.358 met
+     - 77.605 met
+     - 82.927 met
+     - 77.787 met
+     - 81.221 met
+     - 86.628 met
+     - 64.901 met
+     - 84.622 met
    * - pseudor
      - servo_cm_pm
      - ``servo_cm.servo_cm_pm_deg``
      - at least 50 deg
-     - 114.2 met
-     - 106.48 met
-     - **not measured**
-     - 107.44 met
-     - 107.46 met
-     - 119.93 met
-     - 128.5 met
-     - 106.28 met
+     - 114.27 met
+     - 108.02 met
+     - 154.74 met
+     - 109.72 met
+     - 108.24 met
+     - 126.16 met
+     - 127.35 met
+     - 107.19 met
 
 Findings
 --------
 
-The sweep ran at commit d444cda, before the matched common-mode sources were
-removed from ``pseudor`` (``doc/failures/dm_servo.rst``, attempt 8). It was not
-run again after that change.
+The sweep ran at commit 2311321, after the matched common-mode sources were
+removed from ``pseudor`` and with the operating points at 10 us steps (5 us in
+``headroom``).
 
-* Every binding row that holds at every corner is met at all eight crossings,
-  with one exception: at fs_cold the common-mode leakage servo in ``pseudor``
-  has no loop-gain crossover at 40 dB, so ``servo_cm_pm`` is not measured
-  there. The CM servo's gain is lowest at slow NMOS and cold, where its sense
-  pair and mirrors run on the least current. Listed in ``signoff/pending``.
-* The function run holds its tone within 0.26 dB at every crossing, and the
-  output CM within 18.1 mV of VDD/2.
+* Every binding row that holds at every corner is met at all eight crossings.
+  The sweep of commit 5b3cd77 found one exception, ``headroom`` at fs_hot,
+  whose operating point stopped with "timestep too small" at 10 us steps. The
+  bench now steps at 5 us, and the margin there is 190 mV.
+* The common-mode servo's phase margin, which the sweep of commit d444cda could
+  not measure at fs_cold (no loop-gain crossover at 40 dB), is 154.7 degrees
+  there now.
+* The function run holds its tone within 0.35 dB at every crossing, and the
+  output CM within 18.2 mV of VDD/2.
 * Rows that the specification states at tt only are judged here too and
   miss at some crossings: supply is 4.01 uA at ss_high (1.32 V), and the
-  high-pass corner is 1.14, 1.63 and 1.46 Hz at sf_hot, ff_low and ff_wcs
+  high-pass corner is 1.85, 2.25 and 2.03 Hz at sf_hot, ff_low and ff_wcs
   against the 1 Hz of the tt row. The 5 Hz row for every corner is met
   everywhere. The open-loop gain stretch row (110 dB at tt) is missed at
-  every crossing, 91.7 to 99.3 dB.
-* ``make crossings`` exits with an error because of the misses and the
-  figure not measured at fs_cold. That is its designed behaviour.
+  every crossing, 91.7 to 99.4 dB.
+* The sweep printed no fault, so the script ended without an error: every row
+  was measured at every crossing, and each miss is of a row stated at tt only.
