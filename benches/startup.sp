@@ -13,8 +13,8 @@ set num_threads=1
 optran 0 0 0 10u 20m 0
 * Every node starts at 0 V. The supply ramps in 1 ms, the electrode CM sits at VDD/2
 * and the tone runs from t = 0.
-* Steps of at most 20 us: at 50 us, mismatched parts at slow_cold stopped with
-* "timestep too small" 0.3 ms into the supply ramp.
+* Steps of at most 20 us, as in startup_cm, where mismatched parts at slow_cold
+* stopped with "timestep too small" 0.3 ms into the same supply ramp at 50 us.
 tran 50u 150m 0 20u uic
 * A run that stops early (timestep too small) must not be measured.
 let tlast = time[length(time) - 1]
