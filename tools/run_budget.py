@@ -18,23 +18,19 @@ def run_seconds(folder):
 
 
 def budget(spec):
-    total = collections.defaultdict(float)
-    count = collections.Counter()
-    longest = collections.defaultdict(float)
-    slow_cold = collections.defaultdict(float)
+    """Seconds of every run, by bench, and of the slow_cold runs alone."""
+    runs = collections.defaultdict(list)
+    slow_cold = collections.defaultdict(list)
     for folder in sorted(spec.glob("*/*")):
         if not folder.is_dir():
             continue
         seconds = run_seconds(folder)
         if seconds is None:
             continue
-        bench = folder.parent.name
-        total[bench] += seconds
-        count[bench] += 1
-        longest[bench] = max(longest[bench], seconds)
+        runs[folder.parent.name].append(seconds)
         if folder.name.startswith("slow_cold"):
-            slow_cold[bench] = max(slow_cold[bench], seconds)
-    return total, count, longest, slow_cold
+            slow_cold[folder.parent.name].append(seconds)
+    return runs, slow_cold
 
 
 def main():
@@ -43,15 +39,16 @@ def main():
     args = parser.parse_args()
     if not args.spec.is_dir():
         sys.exit(f"{args.spec} is not a folder")
-    total, count, longest, slow_cold = budget(args.spec)
-    if not total:
+    runs, slow_cold = budget(args.spec)
+    if not runs:
         sys.exit(f"no bench runs under {args.spec}")
 
     rows = [("bench", "runs", "core-minutes", "longest run (s)", "longest slow_cold run (s)")]
-    for bench in sorted(total, key=lambda name: -total[name]):
-        rows.append((bench, str(count[bench]), f"{total[bench] / 60:.1f}",
-                     f"{longest[bench]:.0f}", f"{slow_cold[bench]:.0f}" if bench in slow_cold else "none"))
-    rows.append(("all", str(sum(count.values())), f"{sum(total.values()) / 60:.1f}", "", ""))
+    for bench in sorted(runs, key=lambda name: -sum(runs[name])):
+        rows.append((bench, str(len(runs[bench])), f"{sum(runs[bench]) / 60:.1f}", f"{max(runs[bench]):.0f}",
+                     f"{max(slow_cold[bench]):.0f}" if bench in slow_cold else "none"))
+    every = [seconds for bench_runs in runs.values() for seconds in bench_runs]
+    rows.append(("all", str(len(every)), f"{sum(every) / 60:.1f}", "", ""))
 
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
