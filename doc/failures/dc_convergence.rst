@@ -21,4 +21,5 @@ samples stopped with "timestep too small" and the common-mode servo's loop at
 tt showed no crossover at 60 dB (a whole ``signoff run`` at 20 us). At 10 us
 those five samples ran, within 0.4 dB of the same samples at 5 us and within
 1.1 dB of two of them at 2 us, and the servo_cm crossover at tt was 0.73 Hz
-against 0.74 Hz at 5 us (scratch runs of the same decks).
+against 0.74 Hz at 5 us (scratch runs of the same decks, with the extracted OTA
+and bias and the rest on its schematic).

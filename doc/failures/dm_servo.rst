@@ -8,7 +8,8 @@ Attempts 1 to 8 were judged at tt on the whole preamplifier with a transient of
 3 s from the 20 ms operating point, matched, with a 0.3 pA bench current from
 ``sump`` and with fixed-seed mismatch; attempts 9 and 10 with shorter runs, as
 given. The runs are scratch decks outside the project; the figures below are
-from them.
+from them. Attempts 9 and 10 and the 10 s runs below took the extracted OTA and bias from a ``signoff run`` and the rest
+of the preamplifier on its schematic.
 
 1. A Miller integrator on the output DM, a 1 pF cap_cmim C_p from its output
    to ``sump`` and a dummy from ``sumn`` to vss, and a replica-biased injector
