@@ -179,6 +179,11 @@ def damaged_copies(binary, text):
     yield "missing plotname", binary.replace(b"Plotname: AC Analysis\n", b"", 1)
     yield "random bytes", bytes((7 * index + 3) % 256 for index in range(4096))
 
+    # spicelib drops a trailing plot whose header stops short of its data
+    yield "binary cut in second header", binary[:binary.rindex(b"Title:") + 60]
+    yield "ascii cut in second header", text[:text.rindex(b"Title:") + 3]
+    yield "ascii extra values", text + b" 1\t0.0\n\t1.0\n\t2.0\n\t3.0\n\t4.0\n\n"
+
 
 def test_damaged_files_fail(lowpass, tmp_path):
     binary = (lowpass / "lowpass.raw").read_bytes()

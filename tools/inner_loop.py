@@ -8,9 +8,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # LOOPS
-# Each loop is broken inside one cell: the devices listed in "load" get the node renamed
-# to NODE_g, and a probe joins NODE (the driver side) to NODE_g.
+# A loop inside a cell is broken there: the devices listed in "load" get the node renamed
+# to NODE_g, and a probe joins NODE (the driver side) to NODE_g. The main loop is broken
+# in the top level instead, between the OTA's output ports and the output nets.
 LOOPS = {
+    "main": {
+        "cell": None,
+        "ota_outputs": ["oap", "oan"],
+        "pairs": [("oap", "outp"), ("oan", "outn")],
+        "runs": [
+            (0, "dm", "pm40_deg", "fc40_hz"),
+            (0, "cm", "cm_pm_deg", "fc_cm_hz"),
+            (1, "dm", "pm60_deg", "fc60_hz"),
+        ],
+        "sweep": "dec 20 0.1 1e8",
+        "wires": True,
+    },
     "fvf": {
         "cell": "ota",
         "nodes": ["dp", "dn"],
@@ -40,16 +53,27 @@ LOOPS = {
 }
 
 PROBE = """
-vpr{i} {node} {node}_g dc 0 ac 0
-ipr{i} 0 {node}_g dc 0 ac 0
+vpr{i} {driver} {load} dc 0 ac 0
+ipr{i} 0 {load} dc 0 ac 0
 """
 
+# Estimated loads of the wires around the main loop
+WIRES = """
+xwsump sump 0 cparasitic c=50f
+xwsumn sumn 0 cparasitic c=50f
+xwoutp outp 0 cparasitic c=20f
+xwoutn outn 0 cparasitic c=20f
+xwcmfb vcmfb 0 cparasitic c=10f
+"""
+
+# Two injections per loop, a series voltage and then a shunt current. The driver and load
+# impedances and the forward gain follow from the four readings, so T = -K Zl / (Zl + Zd).
 MEASURE = """
 * {figure}
 {injections}
 ac {sweep}
-let va1 = v({node})
-let vb1 = v({node}_g)
+let va1 = v({driver})
+let vb1 = v({load})
 let ip1 = i(vpr0)
 set vplot = $curplot
 {currents}
@@ -57,7 +81,7 @@ ac {sweep}
 let va1 = {{$vplot}}.va1
 let vb1 = {{$vplot}}.vb1
 let ip1 = {{$vplot}}.ip1
-let v2 = v({node}_g)
+let v2 = v({load})
 let ip2 = i(vpr0)
 let det = ip2 * vb1 - v2 * ip1
 let kfwd = (ip2 * va1 - v2 * ip1) / det
@@ -73,6 +97,8 @@ echo "{figure} = $&pm"
 echo "{crossing} = $&fc"
 """
 
+# The pA-level summing-node loops defeat Newton, so every operating point is the state
+# 20 ms after the sources are applied.
 TOP = """{name} loop of pitgain
 .include {header}
 .include {netlist}
@@ -81,10 +107,12 @@ TOP = """{name} loop of pitgain
 
 xbias ibias vcm vbnc vbp vdd 0 bias
 xcapin inp inn sump sumn outp outn g0 g1 vdd 0 capin
-xota sump sumn outp outn vcmfb ibias vbnc vbp vdd 0 {ota_ports}
+xota sump sumn {ota_outputs} vcmfb ibias vbnc vbp vdd 0 {ota_ports}
 xpseudor sump sumn outp outn vcm ibias vbp g0 g1 vdd 0 {pseudor_ports}
 xcmfb outp outn vcm vcmfb ibias vbp vdd 0 cmfb
-{probes}
+{wires}{probes}
+.save {saves}
+
 .control
 set num_threads=1
 optran 0 0 0 10u 20m 0
@@ -122,48 +150,71 @@ def crossing_name(figure):
     return re.sub(r"_pm(\w*)_deg$", r"_fc\1_hz", figure)
 
 
+def pairs(loop):
+    """(driver, load) nodes of each probe, the first one read."""
+    return loop.get("pairs") or [(node, node + "_g") for node in loop["nodes"]]
+
+
+def runs(loop):
+    """(gain pin level, mode, margin figure, crossing figure) in simulation order."""
+    if "runs" in loop:
+        return loop["runs"]
+    return [(pins, mode, figure.format(gain=gain), crossing_name(figure.format(gain=gain)))
+            for gain, pins in loop["gains"].items() for mode, figure in loop["figures"].items()]
+
+
 def figure_names(loop):
-    return [figure.format(gain=gain) for gain in loop["gains"] for figure in loop["figures"].values()]
+    return [run[2] for run in runs(loop)] + [run[3] for run in runs(loop)]
 
 
 def deck(name, loop, netlist_path, probed_ports):
-    nodes = loop["nodes"]
+    probes = pairs(loop)
     ports = {"ota": "ota", "pseudor": "pseudor"}
-    ports[loop["cell"]] = " ".join(probed_ports) + f" {loop['cell']}_probed"
-    probes = "".join(PROBE.format(i=i, node=node) for i, node in enumerate(nodes))
-    measures = []
-    for gain, pins in loop["gains"].items():
-        measures.append(f"alter vg0 dc = {pins} * $&vsup\nalter vg1 dc = {pins} * $&vsup")
-        for mode, figure in loop["figures"].items():
-            phase = 180 if mode == "dm" else 0
-            injections = "\n".join(f"alter @vpr{i}[acmag] = 1\nalter @vpr{i}[acphase] = {phase * i}\n"
-                                   f"alter @ipr{i}[acmag] = 0" for i in range(len(nodes)))
-            currents = "\n".join(f"alter @vpr{i}[acmag] = 0\nalter @ipr{i}[acmag] = 1\n"
-                                 f"alter @ipr{i}[acphase] = {phase * i}" for i in range(len(nodes)))
-            figure = figure.format(gain=gain)
-            measures.append(MEASURE.format(figure=figure, crossing=crossing_name(figure),
-                                           injections=injections, currents=currents,
-                                           sweep=loop["sweep"], node=nodes[0]))
+    if loop["cell"]:
+        ports[loop["cell"]] = " ".join(probed_ports) + f" {loop['cell']}_probed"
+    saves = [node for pair in probes for node in pair] + [f"i(vpr{i})" for i in range(len(probes))]
+
+    measures, level = [], None
+    for pins, mode, figure, crossing in runs(loop):
+        if pins != level:
+            measures.append(f"alter vg0 dc = {pins} * $&vsup\nalter vg1 dc = {pins} * $&vsup")
+            level = pins
+        phase = 180 if mode == "dm" else 0
+        injections = "\n".join(f"alter @vpr{i}[acmag] = 1\nalter @vpr{i}[acphase] = {phase * i}\n"
+                               f"alter @ipr{i}[acmag] = 0" for i in range(len(probes)))
+        currents = "\n".join(f"alter @vpr{i}[acmag] = 0\nalter @ipr{i}[acmag] = 1\n"
+                             f"alter @ipr{i}[acphase] = {phase * i}" for i in range(len(probes)))
+        measures.append(MEASURE.format(figure=figure, crossing=crossing,
+                                       injections=injections, currents=currents,
+                                       sweep=loop["sweep"], driver=probes[0][0],
+                                       load=probes[0][1]))
+
     return TOP.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,
                       root=ROOT, vdd=os.environ["SIGNOFF_VDD"],
+                      ota_outputs=" ".join(loop.get("ota_outputs", ["outp", "outn"])),
                       ota_ports=ports["ota"], pseudor_ports=ports["pseudor"],
-                      probes=probes, measures="\n".join(measures))
+                      wires=WIRES if loop.get("wires") else "",
+                      probes="".join(PROBE.format(i=i, driver=driver, load=load)
+                                     for i, (driver, load) in enumerate(probes)),
+                      saves=" ".join(saves), measures="\n".join(measures))
 
 
 def main():
     name = sys.argv[1]
     loop = LOOPS[name]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    subckt, nodes = probed(netlist, loop)
-    netlist_path = run_dir / f"{name}_probed.spice"
-    netlist_path.write_text(netlist + "\n" + subckt)
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+    nodes = []
+    if loop["cell"]:
+        netlist = netlist_path.read_text()
+        subckt, nodes = probed(netlist, loop)
+        netlist_path = run_dir / f"{name}_probed.spice"
+        netlist_path.write_text(netlist + "\n" + subckt)
     deck_path = run_dir / f"{name}_loop.sp"
     deck_path.write_text(deck(name, loop, netlist_path, nodes))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, capture_output=True, text=True)
     (run_dir / f"{name}_loop.log").write_text(result.stdout + result.stderr)
     wanted = figure_names(loop)
-    wanted += [crossing_name(figure) for figure in wanted]
     figures = dict(re.findall(r"^(\w+_(?:deg|hz)) = (\S+)$", result.stdout, re.M))
     failed = result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M)
     if failed or sorted(figures) != sorted(wanted):
@@ -173,7 +224,7 @@ def main():
         print(f"{figure} = {float(figures[figure]):.6g}")
 
     # Worst setting
-    if len(loop["gains"]) > 1:
+    if len(loop.get("gains", {})) > 1:
         for mode, figure in loop["figures"].items():
             worst = min(float(figures[figure.format(gain=gain)]) for gain in loop["gains"])
             print(f"{figure.format(gain='')} = {worst:.6g}")

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -67,122 +69,60 @@ class RawPlot:
         return None
 
 
-def _header_line(blob, position, path):
-    end = blob.find(b"\n", position)
-    if end < 0:
-        raise RawFileError(f"{path}: header ends without a data section")
-    try:
-        line = blob[position:end].decode("utf-8").rstrip("\r")
-    except UnicodeDecodeError:
-        raise RawFileError(f"{path}: non-text bytes in the header at byte {position}") from None
-    return line, end + 1
+def _checked_header(plot, path, index):
+    """Header fields of one plot, after the checks spicelib leaves out."""
+    lines = plot.header
+    if any("\ufffd" in line or any(ord(char) < 32 and char != "\t" for char in line)
+           for line in lines):
+        raise RawFileError(f"{path}: plot {index}: non-text bytes in the header")
+    if "Variables:" not in lines:
+        raise RawFileError(f"{path}: plot {index}: header has no variable list")
+    variables = lines.index("Variables:")
 
-
-def _parse_header(blob, position, path, index):
     fields = {}
-    while True:
-        line, position = _header_line(blob, position, path)
+    for line in lines[:variables]:
         key, separator, value = line.partition(":")
         key = key.strip().lower()
-        if not separator:
+        if not separator or key not in HEADER_KEYS:
             raise RawFileError(f"{path}: plot {index}: garbled header line '{line[:60]}'")
-        if key == "variables":
-            break
-        if key in ("binary", "values"):
-            raise RawFileError(f"{path}: plot {index}: data section before the variable list")
-        if key not in HEADER_KEYS:
-            raise RawFileError(f"{path}: plot {index}: unknown header field '{line[:60]}'")
         fields[key] = value.strip()
 
-    for required in ("plotname", "flags", "no. variables", "no. points"):
-        if required not in fields:
-            raise RawFileError(f"{path}: plot {index}: header lacks '{required}'")
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except ValueError:
-        raise RawFileError(f"{path}: plot {index}: bad variable or point count") from None
-    if count < 1 or points < 1:
-        raise RawFileError(f"{path}: plot {index}: {count} variables and {points} points")
+    declared = plot.nVariables
+    listed = len(lines) - variables - 2  # between Variables: and Binary: or Values:
+    if listed != declared or len(plot.get_trace_names()) != declared:
+        raise RawFileError(
+            f"{path}: plot {index}: header declares {declared} variables and lists {listed}")
 
-    flags = set(fields["flags"].lower().split())
+    flags = set(fields.get("flags", "").lower().split())
     unknown = flags - KNOWN_FLAGS
     if unknown:
         raise RawFileError(f"{path}: plot {index}: unsupported flags {sorted(unknown)}")
     if ("real" in flags) == ("complex" in flags):
         raise RawFileError(f"{path}: plot {index}: flags must name real or complex")
-
-    names, types = [], []
-    for number in range(count):
-        line, position = _header_line(blob, position, path)
-        parts = line.split()
-        if len(parts) < 3 or parts[0] != str(number):
-            raise RawFileError(f"{path}: plot {index}: bad variable line '{line[:60]}'")
-        names.append(parts[1])
-        types.append(parts[2])
-
-    line, position = _header_line(blob, position, path)
-    kind = line.strip().rstrip(":").lower()
-    if kind not in ("binary", "values"):
-        raise RawFileError(f"{path}: plot {index}: expected Binary: or Values:, got '{line[:60]}'")
-    header = {"fields": fields, "count": count, "points": points,
-              "complex": "complex" in flags, "names": names, "types": types}
-    return header, kind, position
+    return fields, "complex" in flags
 
 
-def _binary_data(blob, position, header, path, index):
-    width = 16 if header["complex"] else 8
-    size = header["points"] * header["count"] * width
-    if position + size > len(blob):
-        raise RawFileError(
-            f"{path}: plot {index}: binary data truncated "
-            f"({len(blob) - position} of {size} bytes)")
-    values = np.frombuffer(blob, dtype="<f8", count=size // 8, offset=position)
-    if header["complex"]:
-        values = values[0::2] + 1j * values[1::2]
-    return values.reshape(header["points"], header["count"]).copy(), position + size
+def _plot_from(plot, path, index):
+    fields, is_complex = _checked_header(plot, path, index)
+    names = plot.get_trace_names()
+    plot.read_trace_data(names)
+    traces = [plot.get_trace(name) for name in names]
+    types = [(trace.whattype.split() or [""])[0] for trace in traces]
+
+    columns = [np.asarray(trace.get_wave()) for trace in traces]
+    if any(column.shape != (plot.nPoints,) for column in columns):
+        raise RawFileError(f"{path}: plot {index}: a trace is not {plot.nPoints} points long")
+    data = np.column_stack(columns).astype(complex if is_complex else float)
+    if not np.all(np.isfinite(data)):
+        raise RawFileError(f"{path}: plot {index}: non-finite values")
+    return RawPlot(fields.get("title", ""), fields.get("date", ""), plot.get_plot_name(),
+                   names, types, data, path, index)
 
 
-def _ascii_number(token, is_complex, path, index):
-    try:
-        if is_complex:
-            real, separator, imaginary = token.partition(",")
-            if not separator:
-                raise ValueError
-            return complex(float(real), float(imaginary))
-        return float(token)
-    except ValueError:
-        raise RawFileError(f"{path}: plot {index}: bad value '{token[:40]}'") from None
-
-
-def _ascii_data(blob, position, header, path, index):
-    count, points = header["count"], header["points"]
-    tokens = []
-    wanted = points * (count + 1)
-    while len(tokens) < wanted:
-        if position >= len(blob):
-            raise RawFileError(
-                f"{path}: plot {index}: ascii data truncated "
-                f"({len(tokens) // (count + 1)} of {points} points)")
-        end = blob.find(b"\n", position)
-        end = len(blob) if end < 0 else end
-        try:
-            line = blob[position:end].decode("ascii")
-        except UnicodeDecodeError:
-            raise RawFileError(f"{path}: plot {index}: non-text bytes in ascii data") from None
-        tokens.extend(line.split())
-        position = end + 1
-    if len(tokens) != wanted:
-        raise RawFileError(f"{path}: plot {index}: more values than the header declares")
-
-    dtype = complex if header["complex"] else float
-    data = np.empty((points, count), dtype=dtype)
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point):
-            raise RawFileError(f"{path}: plot {index}: point {point} is labelled '{row[0][:20]}'")
-        data[point] = [_ascii_number(token, header["complex"], path, index) for token in row[1:]]
-    return data, position
+def _binary_size(plot):
+    # spicelib decodes the header a byte at a time, so each character stands for one byte.
+    width = 16 if "complex" in [flag.lower() for flag in plot.flags] else 8
+    return sum(len(line) + 1 for line in plot.header) + plot.nPoints * plot.nVariables * width
 
 
 def read_raw(path):
@@ -191,23 +131,34 @@ def read_raw(path):
     if not blob.strip():
         raise RawFileError(f"{path}: empty raw file")
 
-    plots = []
-    position = 0
-    while blob[position:].strip():
-        while blob[position:position + 1] in (b"\n", b"\r", b" ", b"\t"):
-            position += 1
-        index = len(plots)
-        header, kind, position = _parse_header(blob, position, path, index)
-        if kind == "binary":
-            data, position = _binary_data(blob, position, header, path, index)
-        else:
-            data, position = _ascii_data(blob, position, header, path, index)
-        if not np.all(np.isfinite(data)):
-            raise RawFileError(f"{path}: plot {index}: non-finite values")
-        fields = header["fields"]
-        plots.append(RawPlot(fields.get("title", ""), fields.get("date", ""),
-                             fields["plotname"], header["names"], header["types"],
-                             data, path, index))
+    # spicelib raises KeyError for a header field it needs, ValueError for a number it
+    # cannot read and SpiceReadException for the rest. It skips a trailing plot whose
+    # header never reaches its data, so the file must hold exactly the bytes (binary) or
+    # value lines (ascii) that the headers declare.
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+        plots = [_plot_from(plot, path, index) for index, plot in enumerate(raw.plots)]
+    except RawFileError:
+        raise
+    except KeyError as error:
+        raise RawFileError(f"{path}: garbled header, no {error} field") from None
+    except (SpiceReadException, ValueError) as error:
+        raise RawFileError(f"{path}: {error}") from None
+
+    if not plots:
+        raise RawFileError(f"{path}: no plot found")
+    kinds = {plot.raw_type for plot in raw.plots}
+    if kinds == {"binary:"}:
+        size = sum(_binary_size(plot) for plot in raw.plots)
+        if size != len(blob):
+            raise RawFileError(f"{path}: {len(blob)} bytes where the headers need {size}")
+    elif kinds == {"values:"}:
+        lines = sum(1 for line in blob.splitlines() if line.strip())
+        need = sum(len(plot.header) + plot.nPoints * plot.nVariables for plot in raw.plots)
+        if lines != need:
+            raise RawFileError(f"{path}: {lines} lines where the headers need {need}")
+    else:
+        raise RawFileError(f"{path}: binary and ascii plots in one file")
     return plots
 
 
