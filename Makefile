@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all kit test check signoff sim gmid leakage plots crossings gds clean
+.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage plots datasheet-plots crossings gds clean
 
-all: kit
+all: kit model
 
 # The benches need the kit's ngspice models and the PSP device library.
 kit:
@@ -15,6 +15,22 @@ kit:
 	@test -f "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" || { echo "psp103.osdi missing"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not on PATH"; exit 1; }
+
+# The behavioural model, compiled for ngspice's OSDI interface
+model: build/model/pitgain.osdi
+
+build/model/pitgain.osdi: model/pitgain.va
+	@command -v openvaf >/dev/null || { echo "openvaf not on PATH"; exit 1; }
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Records too long for CI, on the model fitted at one corner by the model bench
+MODEL_FIT := build/model/fit/spec/model/$(CORNER)
+model-fit: kit gds model
+	signoff sim signoff/pitgain.toml model --corner $(CORNER) --out build/model/fit
+
+linearity spectrum codes: model-fit
+	$(PYTHON) tools/model_records.py $@ $(MODEL_FIT) --out build/model/records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -28,10 +44,10 @@ check:
 	@missing=0; for gds in build/gds/ota.gds build/gds/bias.gds; do test -f $$gds || { echo "$$gds is missing (make gds writes it)"; missing=1; }; done; exit $$missing
 	$${PYTHON_EXE:-$(PYTHON)} layout/check_rules.py build/gds/ota.gds build/gds/bias.gds
 
-signoff: kit gds
+signoff: kit gds model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: kit gds
+sim: kit gds model
 	signoff sim signoff/pitgain.toml $(BENCH) --corner $(CORNER)
 
 gmid:
@@ -46,6 +62,11 @@ plots:
 # Each block's shortest benches at the crossings of the ranges, outside CI
 crossings: kit
 	$(PYTHON) tools/crossings.py --out build/crossings --jobs 2
+
+# Datasheet curves from a whole signoff run (decks and noise figures in build/datasheet)
+DATASHEET_RUN ?= build/signoff/pitgain
+datasheet-plots: kit
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) build/datasheet --jobs 3
 
 clean:
 	rm -rf build
