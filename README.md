@@ -118,8 +118,10 @@ servo of commit 5b3cd77, from its 20 ms operating point.
 Open items, each with its figure, are in `signoff/pending`. The largest are the
 output DM of mismatched parts, which still wanders by hundreds of millivolts
 after 3 s and after 10 s, recovery from a 300 mV electrode step and start-up of
-mismatched parts, which take longer than their limits, and CMRR at fast_hot. The
-Verilog-A model and the datasheet are not built.
+mismatched parts, which take longer than their limits, and CMRR at fast_hot.
+
+The datasheet is `doc/datasheet.rst`. The Verilog-A model `model/pitgain.va`
+and its fit from block runs are described in `doc/model.rst`.
 
 ## Commands
 
@@ -139,13 +141,21 @@ with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
 | `make gmid` | remakes the gm/ID tables in `tools/gmid/` |
 | `make leakage` | one-device gate-leakage runs of the input device (`doc/gate_leakage.rst`) |
 | `make plots` | remakes `doc/gain_tt.png` |
+| `make model` | compiles `model/pitgain.va` with OpenVAF into `build/model/pitgain.osdi` |
+| `make model-fit CORNER=tt` | runs the model bench at one corner, which fits the model from block runs |
+| `make codes`, `make spectrum`, `make linearity` | records on the fitted model, too long for CI (`doc/model.rst`) |
+| `make datasheet-plots DATASHEET_RUN=build/signoff/pitgain` | remakes the datasheet's plots from a whole run |
+| `python3 tools/datasheet_table.py build/signoff/pitgain --commit HASH` | rewrites the datasheet's table of rows from a whole run |
 | `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`) |
 
-`.ci/run` installs what it uses and runs `make test`, `make gds`, `make check`,
-then `make signoff`.
+`.ci/run` installs what it uses and runs `make test`, `make model`, `make gds`,
+`make check`, then `make signoff`.
 
 ## Documents
 
+* `doc/datasheet.rst`: ports, operating range, the rows with their figures,
+  the main curves, the changes from the reference OTA and the block areas.
+* `doc/model.rst`: the Verilog-A model, its fit and its records.
 * `doc/design_review.rst`: the faults found in the plan, each with its fix and
   the test or run that covers it.
 * `doc/gate_leakage.rst`, `doc/summing_node.rst`, `doc/output_cm.rst`: design
