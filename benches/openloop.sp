@@ -14,10 +14,11 @@ alter @vin[acmag] = 1
 ac dec 20 1e-3 1e8
 * The OTA gain is the output over its own input, wherever the loop puts them.
 let aol = db((v(outp) - v(outn)) / (v(xdut.sump) - v(xdut.sumn)))
-meas ac a0_db find aol at=0.01
+meas ac a0 find aol at=0.01
 meas ac fu when aol=0
-let gbw_mhz = fu / 1e6
-echo "a0_db = $&a0_db"
-echo "gbw_mhz = $&gbw_mhz"
+* The OTA has more poles past 30 kHz, so its unity-gain frequency lies far below A0 times p1.
+let fu_mhz = fu / 1e6
+echo "a0_db = $&a0"
+echo "fu_mhz = $&fu_mhz"
 .endc
 .end

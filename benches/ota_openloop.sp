@@ -46,10 +46,11 @@ echo "vodm_op_mv = $&vodm_mv"
 echo "vcmfb_op_mv = $&vcmfb_mv"
 ac dec 20 1e-3 1e8
 let aol = db((v(op) - v(on)) / (v(ip) - v(in)))
-meas ac a0_db find aol at=0.01
+meas ac a0 find aol at=0.01
 meas ac fu when aol=0
-let gbw_mhz = fu / 1e6
-echo "a0_db = $&a0_db"
-echo "gbw_mhz = $&gbw_mhz"
+* The OTA has more poles past 30 kHz, so its unity-gain frequency lies far below A0 times p1.
+let fu_mhz = fu / 1e6
+echo "a0_db = $&a0"
+echo "fu_mhz = $&fu_mhz"
 .endc
 .end

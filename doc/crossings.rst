@@ -141,7 +141,8 @@ per crossing with the chosen testbenches and writes the table below to
   configuration or bench scripts change during the sweep. In the last case no
   table is written.
 
-A sweep takes about 14 minutes with three jobs.
+A sweep takes about 14 minutes with three jobs (the sweep of commit 2311321
+below).
 
 Results
 -------
@@ -335,7 +336,7 @@ removed from ``pseudor`` and with the operating points at 10 us steps (5 us in
   not measure at fs_cold (no loop-gain crossover at 40 dB), is 154.7 degrees
   there now.
 * The function run holds its tone within 0.35 dB at every crossing, and the
-  output CM within 18.2 mV of VDD/2.
+  output CM within 18.1 mV of VDD/2.
 * Rows that the specification states at tt only are judged here too and
   miss at some crossings: supply is 4.01 uA at ss_high (1.32 V), and the
   high-pass corner is 1.85, 2.25 and 2.03 Hz at sf_hot, ff_low and ff_wcs

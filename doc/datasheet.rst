@@ -11,10 +11,10 @@ Preamplifier* (Faraji Baghtash and Kargar, Section 2.2 and Fig. 3), moved from
 
 Every figure in these notes says which run made it and whether it comes from
 the model, the schematic or the extracted layout. Unless stated otherwise a
-figure is from the local ``signoff run signoff/pitgain.toml`` of commit
-5b3cd77, in which ``ota`` and ``bias`` ran as extracted layout and ``capin``,
+figure is from the ``signoff run signoff/pitgain.toml`` that ``.ci/run`` made
+on a clean clone of commit 8cbf594, in which ``ota`` and ``bias`` ran as extracted layout and ``capin``,
 ``pseudor`` and ``cmfb`` as schematics with estimated wire loads. We write this
-as "run 5b3cd77, OTA and bias extracted, rest schematic".
+as "run 8cbf594, OTA and bias extracted, rest schematic".
 
 Block diagram
 -------------
@@ -240,7 +240,7 @@ the klayout module. To regenerate both after a run::
 .. datasheet-table begin
 
 This table is written by ``tools/datasheet_table.py`` from the ``signoff run signoff/pitgain.toml`` of commit
-5b3cd77 (verdict OPEN). Min and max are taken over every corner and mismatch
+8cbf594 (verdict OPEN). Min and max are taken over every corner and mismatch
 sample. Typ is the tt figure, or for a row judged on mismatch samples alone the lower
 median of its tt samples. A row that is listed in ``signoff/pending`` is open, with its
 reason in the notes below the table.
@@ -405,11 +405,11 @@ reason in the notes below the table.
    * - ``model``
      - Verilog-A model against the extracted transistors: magnitude of the difference in 60 dB gain at 40 Hz
      - at most 0.2
-     - not measured
-     - not measured
-     - not measured
+     - 0.0003
+     - 0.04659
+     - 0.04659
      - dB
-     - open, not measured [#open-model]_
+     - met
      - model
    * - ``fhp60_all``
      - lower -3 dB frequency at the 60 dB setting at every corner, so the 40 Hz gain keeps its margin where the pseudo-resistors are weakest
@@ -555,10 +555,17 @@ reason in the notes below the table.
      - mV
      - met
      - OTA and bias extracted, rest schematic
+   * - ``model_fhp60``
+     - the fitted model's lower -3 dB frequency at the 60 dB setting, in the gain bench's fixture
+     - at most 1
+     - 0.551638
+     - 0.551638
+     - 0.551638
+     - Hz
+     - met
+     - model
 
 .. [#open-cmrr] ``signoff/pending``: worst 50.3 dB at fast_hot sample 27, 5 of 120 samples under 55 dB (local signoff run of the 10 us operating point, four AC answers from the 20 ms state); the common-mode servo answers a 50 Hz electrode CM through mismatched injectors, five recorded attempts in doc/failures/cmrr_servo.rst
-
-.. [#open-model] ``signoff/pending``: the Verilog-A model and its command bench are not built yet
 
 .. [#open-settle_vod] ``signoff/pending``: -520 to +338 mV at tt after 3 s, 10 of 10 samples outside 20 mV (local signoff run): mismatched parts keep wandering by hundreds of millivolts for 10 s, with and without the large-signal path; ten recorded attempts in doc/failures/dm_servo.rst
 
@@ -587,7 +594,7 @@ The ``noise`` bench runs ``.noise`` on the whole preamplifier at 60 dB with the
 10 kOhm source resistors, from the 20 ms operating point, and refers the
 output noise to the electrode input. The 1 kHz spot figure is the row
 ``noise60`` above. The same bench prints the 10 Hz spot figure, which no row
-judges. In run 5b3cd77 (OTA and bias extracted, rest schematic) it was:
+judges. In run 8cbf594 (OTA and bias extracted, rest schematic) it was:
 
 .. list-table::
    :header-rows: 1
@@ -613,14 +620,41 @@ corner. The input stage's flicker noise and the shot noise of the gate
 leakage that the servos return to the summing nodes both rise at low
 frequency, and the gate leakage is largest at fast_hot
 (``doc/gate_leakage.rst``). The run does not split the 10 Hz figure into its
-contributions. The integrated noise in the ECG and EEG bands comes mostly from
+contributions, but the model's fit (``doc/model.rst``) finds the spectrum
+below about 30 Hz falling as 1/f in density, the shape of a white current
+into the summing nodes, rather than the OTA's own 1/f noise. The integrated noise in the ECG and EEG bands comes mostly from
 the low end of the spectrum, so it must be integrated from a measured
 spectrum, never scaled from the 1 kHz figure.
 
 Integrated input-referred noise, 60 dB:
 
-.. pending figure: integrated input-referred noise 0.5 to 100 Hz at 60 dB, uVrms, each corner (noise bench spectrum)
-.. pending figure: integrated input-referred noise 0.5 to 40 Hz at 60 dB, uVrms, each corner (noise bench spectrum)
+``tools/plot_datasheet.py`` (``make datasheet-plots``) runs ``.noise`` from
+0.1 Hz to 10 kHz on the netlists of run 8cbf594 (OTA and bias extracted, rest
+schematic) and integrates it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.5 to 100 Hz (uVrms)
+     - 0.5 to 40 Hz (uVrms)
+   * - tt
+     - 20.15
+     - 19.96
+   * - slow_cold
+     - 10.17
+     - 9.87
+   * - slow_hot
+     - 24.18
+     - 23.96
+   * - fast_hot
+     - 64.86
+     - 64.61
+
+Both bands are set by their low end. The 0.5 Hz edge lies near or below the
+high-pass corner (0.31 to 2.3 Hz over the corners), where the input-referred
+density passes 10 uV/rtHz, so the two bands differ by about 1 %. The model
+fitted at tt gives 19.98 and 19.79 uVrms (``make spectrum``).
 
 The noise efficiency factor is taken from the measured integrated noise
 v_ni,rms over the band BW and the measured supply current I_tot (row
@@ -628,7 +662,9 @@ v_ni,rms over the band BW and the measured supply current I_tot (row
 
     NEF = v_ni,rms * sqrt(2 I_tot / (pi * U_T * 4kT * BW))
 
-.. pending figure: NEF over 0.5 to 100 Hz at tt, from the integrated noise and the supply row of the same run
+At tt, with 20.15 uVrms over 0.5 to 100 Hz and 3.647 uA, NEF = 148.6 (same
+run and generator). The servo's current noise, not the OTA, sets the noise in
+this band, so the NEF says little about the OTA itself.
 
 Behavioural model
 -----------------
@@ -749,7 +785,7 @@ Area
 ----
 
 ``ota`` and ``bias`` are measured on the GDS that ``make gds`` writes, which
-is the GDS of run 5b3cd77. The other blocks are not drawn, and their figure is
+is the GDS of run 8cbf594. The other blocks are not drawn, and their figure is
 the sum of their device areas.
 
 .. datasheet-areas begin
@@ -832,28 +868,28 @@ Plots
 
 Closed-loop gain against frequency at 40 dB and 60 dB.
 
-.. pending figure: run, commit and netlist of datasheet_gain.png
+Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_noise.png
 
 Input-referred noise density at 60 dB, source resistors included.
 
-.. pending figure: run, commit and netlist of datasheet_noise.png
+Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_cmrr.png
 
 CMRR at 50 Hz of the mismatch samples at each corner.
 
-.. pending figure: run, commit and netlist of datasheet_cmrr.png
+Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_startup.png
 
 Start-up from a 1 ms supply ramp out of 0 V with the 40 Hz tone on.
 
-.. pending figure: run, commit and netlist of datasheet_startup.png
+Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_overload.png
 
 Recovery of the 60 dB tone from a 300 mV differential electrode step.
 
-.. pending figure: run, commit and netlist of datasheet_overload.png
+Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).

@@ -6,7 +6,10 @@ cases below. Each finding has its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. In the first two tables a
 result without a named run is a figure of the first build on its schematic, from
 the CI run of commit efb101b; the rows that the DC servo changed name their runs.
-The last table names its runs. No limit was eased.
+The last table names its runs. The runs behind the figures in the failing-case
+column were not recorded, except in DR-1 (by hand, ``doc/gate_leakage.rst``)
+and DR-5 (one-device ``.op`` runs, ``doc/failures/fvf_upper_bound.rst``). No
+limit was eased.
 
 Review of the plan
 ------------------
@@ -53,7 +56,7 @@ Review of the plan
    * - DR-7
      - The ``cmfb`` error-amplifier gates leak through the sense stacks and put the output CM 0.1 to 0.3 V off.
      - breaks a locked row
-     - Sense elements sized at slow_cold for a drop near 8 mV, and an identical stack network on the reference input, so the drops cancel.
+     - Sense elements sized at slow_cold for a drop near 8 mV (block-level scratch decks, ``doc/output_cm.rst``), and an identical stack network on the reference input, so the drops cancel.
      - ``function`` vocm_err_mv (row ``output_cm``) at every corner: met, -4.8 to +18.1 mV.
 
 Second review of the plan
@@ -72,21 +75,21 @@ Second review of the plan
      - A difference between the two sides' gate leakage flows through the stacks, which saturate near a femtoamp, so a real part drifts to a rail, while every row uses matched devices.
      - breaks the function on real parts
      - The DM servo of the DC-servo review below (M-1).
-     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst); listed
+     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst), in the ``signoff sim`` run of the tree of commit 96f9e03 with the OTA and bias extracted; listed
    * - R2-2
      - After power-up a mismatched part holds a DM charge on C_T that only the stacks can remove, for seconds.
      - breaks a locked row on real parts
      - The DM servo (M-1, R3-3).
-     - Own rows ``startup_mm`` and ``startup_cm_mm``: missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms); listed
+     - Own rows ``startup_mm`` and ``startup_cm_mm``: missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms, same ``signoff sim`` run of 96f9e03); listed
    * - R2-3
      - A fixed sink recovers a high summing-node CM in seconds after the electrode CM rises.
      - breaks a locked row
      - The servo output swings to either rail and the injectors conduct alike both ways (``doc/failures/servo_sink.rst``).
-     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 25 ms at slow_hot (local run of 5b3cd77). The kick leaves a DM offset near 0.2 V at tt that decays with the high-pass time constant; no row limits it yet.
+     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 25 ms at slow_hot (local run of 5b3cd77). The kick leaves a DM offset near 0.2 V at tt (``signoff sim`` of the bench on the schematic before the DC servo, commit 960cbb3) that decays with the high-pass time constant; no row limits it yet.
    * - R2-4
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
-     - Sense gates are 8/8 um (about 1 mV sigma) since the servo supplies their leakage.
+     - Sense gates are 8/8 um (about 1 mV sigma, run not recorded) since the servo supplies their leakage.
      - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -46.9 mV (3 of 10 samples, local run of 5b3cd77); listed
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
@@ -101,7 +104,8 @@ The first build met every row on matched parts and failed on mismatched ones.
 The summing-node DC was redesigned (``doc/summing_node.rst``), and each case of
 that review has a row or a run. Results are figures of the schematic of
 ``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the local
-``signoff run`` of the tree of commit 5b3cd77 that the README's results name.
+``signoff run`` of the tree of commit 5b3cd77. The CI run of commit 8cbf594,
+which the README's results name, gave the same figure for every row.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +120,7 @@ that review has a row or a run. Results are figures of the schematic of
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -520 to +338 mV (10 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.52 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); listed with ten attempts in ``doc/failures/dm_servo.rst``. Two samples run on to 10 s still wandered by hundreds of millivolts.
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -520 to +338 mV (10 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.52 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); listed with ten attempts in ``doc/failures/dm_servo.rst``. Two samples run on to 10 s (scratch runs in ``doc/failures/dm_servo.rst``) still wandered by hundreds of millivolts.
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
@@ -130,8 +134,8 @@ that review has a row or a run. Results are figures of the schematic of
    * - R3-2
      - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
      - breaks the CI time aim
-     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and every operating point steps at 10 us instead of 2 us. A settled transient costs about five minutes of one core, so the 120 samples of ``cmrr`` still linearise the 20 ms state; a settled ``cmrr`` is listed in ``signoff/pending``.
-     - The run's time, in the README and ``doc/run_budget.rst``: the local ``signoff run`` of 5b3cd77 took 28 minutes on 8 cores (207 core-minutes), against 58 minutes for the landing CI run of 4149177. The settle rows run at tt only, listed
+     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and every operating point steps at 10 us instead of 2 us. A settled transient costs about five minutes of one core (the ``settle`` row of ``doc/run_budget.rst``), so the 120 samples of ``cmrr`` still linearise the 20 ms state; a settled ``cmrr`` is listed in ``signoff/pending``.
+     - The run's time, in the README and ``doc/run_budget.rst``: the local ``signoff run`` of 5b3cd77 took 28 minutes on 8 cores (207 core-minutes), against 58 minutes for the landing CI run of 4149177; the ``.ci/run`` of 8cbf594, with the model bench added, took 32 minutes (227 core-minutes). The settle rows run at tt only, listed
    * - R3-3
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
      - breaks a locked row on real parts

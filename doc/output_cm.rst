@@ -62,13 +62,20 @@ carries 0.1 pF across each MR string (``doc/failures/output_cm_loop.rst``).
 
 If the current of the OTA's second stage changes, the 1:1.35 ratio needs
 re-centring: the static error moves by about 72 mV per unit of relative change
-in the diode current.
+in the diode current (run not recorded).
 
 Figures
 -------
 
-Every figure is from the schematic of the whole preamplifier, in the
-``signoff run`` whose table is in the README:
+Apart from the static error per unit of diode current, the figures in the
+sections above and under Hazards (the VA range, the fall in stack resistance,
+the pair's leakage, the drop, the resistance at fast_hot, the diode current,
+the second pole, the settling tail and the step limit) are from the block-level
+scratch decks of commit 729bd9b. Those decks ran ``ota``, ``bias`` and ``cmfb``
+on the schematic and the rest of the preamplifier as ideal parts. The rows of
+this block in the README table are from the CI run of commit 8cbf594, with
+the OTA and bias extracted and the rest on the schematic, and are
+printed by these benches:
 
 * ``loop`` prints ``cm_pm_deg``, the phase margin of the output CM loop, from a
   double injection at both OTA outputs driven in common.
@@ -88,4 +95,4 @@ Hazards
   stack resistance and 0.1 pF.
 * Supply-ramp transients stopped with "timestep too small" at node ``ibias``
   with a 50 us step limit in block-level runs. The ``startup`` benches of the
-  whole preamplifier run with that limit at every corner.
+  whole preamplifier run with a 20 us limit at every corner.

@@ -3,9 +3,9 @@ Summing-node DC
 
 The summing nodes ``sump`` and ``sumn`` connect only to capacitor top plates,
 the OTA input gates and ``pseudor``. The input gates draw 0.5 to 5.5 pA each
-(``doc/gate_leakage.rst``), and every DM current that is not returned
-integrates on the 20 fF Cf. ``pseudor`` therefore holds two servos: a
-common-mode leakage servo that supplies the gate current and keeps the
+(one-device ``.op`` runs, ``doc/gate_leakage.rst``), and every DM current that
+is not returned integrates on the 20 fF Cf. ``pseudor`` therefore holds two
+servos: a common-mode leakage servo that supplies the gate current and keeps the
 summing-node CM at VDD/2, and a differential servo with integral action that
 holds the output DM at zero and sets the high-pass corner.
 
@@ -25,18 +25,19 @@ nodes. Every device whose current matters at that level is thick-oxide
   level of the replica ``yr``, which is the integral pair's balance point, so a
   matched part starts with no DM injection.
 * ``ka`` follows ``ctd`` at 1/10 around ``yr``. The integral pair compares ``ka``
-  with ``yr`` and sets the range, its tail of 0.77 pA at 60 dB and tt. The
-  proportional pair reads ``gpp``/``gpn`` with its own 0.41 pA tail, so the
-  integral pair running
-  near its range does not take the proportional gain with it. Both pairs share
+  with ``yr`` and sets the range, its tail of 0.77 pA at 60 dB and tt (run not
+  recorded). The proportional pair reads ``gpp``/``gpn`` with its own 0.41 pA
+  tail, so the integral pair running near its range does not take the
+  proportional gain with it. Both pairs share
   the output mirrors that sink from the summing nodes, and matched sources
   return their common-mode part.
-* All tails come from one reference, ``pp``, 190 pA in a wide diode taken from
-  half a ``vbn`` unit. At 40 dB the feedback capacitance is 9.9 Cf, so the gain
-  pins switch in more tail units.
+* All tails come from one reference, ``pp``, 190 pA (run not recorded) in a
+  wide diode taken from half a ``vbn`` unit. At 40 dB the feedback capacitance
+  is 9.9 Cf, so the gain pins switch in more tail units.
 * Two pairs with a 1:3000 W/L ratio drive the integrator with up to 40 pA once
   the output DM passes about 1 V, so a railed part leaves the rail in about a
-  second instead of ten.
+  second instead of ten (scratch runs at tt, attempt 7 in
+  ``doc/failures/dm_servo.rst``).
 
 The crossover and the zero follow the reference currents, the capacitor ratios
 and UT, not the corner's leakage. The W/L steps from the reference to the tails
@@ -65,20 +66,23 @@ Common-mode leakage servo
   At power-up or after an electrode CM step ``ctl`` swings to a rail and the
   stacks conduct nanoamps, which charges C_T in milliseconds (DR-3).
 * At tt the servo runs with ``ctl`` near 0.97 V and the summing-node CM about
-  19 mV under VDD/2 (transient of the whole preamplifier, scratch deck), so its
-  DC error is set by its low gain.
+  19 mV under VDD/2 (scratch transient of the whole preamplifier at commit
+  d444cda, netlists not recorded), so its DC error is set by its low gain.
 
 Pseudo-resistor stacks
 ----------------------
 
 Four back-to-back elements per side still run from each summing node to the
-opposite output. They carry about a femtoamp and no longer set the corner.
+opposite output. They carry about a femtoamp (run not recorded) and no longer
+set the corner.
 
 Figures
 -------
 
-All figures are from the schematic, run by ``signoff sim`` or ``signoff run``
-on ``signoff/pitgain.toml``; the README table names the run.
+The benches below judge this block in ``signoff/pitgain.toml``. Their figures
+in the README table are from the CI run of commit 8cbf594, with the OTA and
+bias extracted and the rest on the schematic. The figures in the
+text above name their own runs.
 
 * ``servo_dm`` and ``servo_cm`` break each loop inside ``pseudor`` at both
   settings and print the phase margin and the crossover.

@@ -26,6 +26,11 @@ Attempts, each a full ``cmrr`` run on the schematic:
    mirrors of 3: worst 51.7 dB at fast_hot and 58.7 dB at tt, noise back at
    123 nV/rtHz at fast_hot. This is the design now.
 
+Attempt 4 is the schematic of commit efb101b, whose CI run gave the same worst
+figure (the README's table at commit 960cbb3). The runs of attempts 1 to 3,
+and so of the 35 dB above, were not recorded beyond the bench and the
+schematic.
+
 The row stays open. The next step is to reference the servo to the electrode
 common mode through matched capacitors, so it does not answer at 50 Hz at all.
 

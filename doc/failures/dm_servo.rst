@@ -8,8 +8,9 @@ Attempts 1 to 8 were judged at tt on the whole preamplifier with a transient of
 3 s from the 20 ms operating point, matched, with a 0.3 pA bench current from
 ``sump`` and with fixed-seed mismatch; attempts 9 and 10 with shorter runs, as
 given. The runs are scratch decks outside the project; the figures below are
-from them. Attempts 9 and 10 and the 10 s runs below took the extracted OTA and bias from a ``signoff run`` and the rest
-of the preamplifier on its schematic.
+from them. Attempts 9 and 10 and the 10 s runs below took the extracted OTA and
+bias from a ``signoff run`` and the rest of the preamplifier on its schematic.
+Which netlists of the OTA and bias attempts 1 to 8 used was not recorded.
 
 1. A Miller integrator on the output DM, a 1 pF cap_cmim C_p from its output
    to ``sump`` and a dummy from ``sumn`` to vss, and a replica-biased injector
@@ -58,13 +59,13 @@ of the preamplifier on its schematic.
    large-signal path of attempt 3 returned with a 1:3000 ratio and 40 pA, which
    took the part off the rail in 1 s. After that the loop rings for seconds, so
    a mismatched part that starts from a rail is not within 20 mV at 3 s.
-8. The CI run of the commit before this note stopped the matched start-up run
-   at slow_cold with "timestep too small" 0.3 ms into the supply ramp, and
-   signoff still read its figures (149.975 ms). Cause: the matched sources
-   that returned the pairs' common-mode sink to the summing nodes, found by
-   removing parts one at a time (start-up then 2.7 ms, as before the servo).
-   Fix: the sources were removed, and every transient bench now stops with an
-   error when its run ends early.
+8. The CI run of the commit before this note (cd877f2) stopped the matched
+   start-up run at slow_cold with "timestep too small" 0.3 ms into the supply
+   ramp, and signoff still read its figures (149.975 ms). Cause: the matched
+   sources that returned the pairs' common-mode sink to the summing nodes,
+   found by removing parts one at a time (start-up then 2.7 ms, as before the
+   servo). Fix: the sources were removed, and every transient bench now stops
+   with an error when its run ends early.
 
 9. A sharper large-signal path replaced the 1:3000 pairs in a scratch copy of
    ``pseudor``: two window comparators on the gip/gin taps (a pair with a 1:14

@@ -13,5 +13,6 @@ about 0.4 V, far more than moderate inversion of the shunt can recover.
 Fix: the FVF is folded. The shunt is a PMOS from vdd to X and the input
 device's drain current comes from a PMOS source, so the drain node sits near
 VDD minus one PMOS VSG. The input device keeps 0.17 V of VDS at slow_cold and
-0.4 V at fast_hot, and the lower bound (VGS of the input plus the VDSAT of the
-NMOS sink at X) is unchanged. The ``headroom`` bench covers both bounds.
+0.4 V at fast_hot (run not recorded), and the lower bound (VGS of the input
+plus the VDSAT of the NMOS sink at X) is unchanged. The ``headroom`` bench
+covers both bounds.
