@@ -219,7 +219,9 @@ and C_fb is Cf plus the others. The loop's feedback factor is close to
 
 These are nominal ratios computed from the sizes, not simulated. At cap_wcs and cap_bcs only the area term moves, so
 the ratios shift by 0.23 % at most. The gain rows are errors against 40.00 dB
-and 60.00 dB. Codes 01 and 10 are measured by no bench of the run. The pins also
+and 60.00 dB. Codes 01 and 10 are measured by no transistor bench of the run; the
+fitted model's gain, bandwidth and high-pass corner of all four codes are in
+``doc/model.rst`` (``make codes``). The pins also
 switch the tails of the DC servo in ``pseudor`` (``g0`` low adds three tail
 units, ``g1`` low adds six), because the loop gain of the servo falls with the
 feedback capacitance, and its crossover then stays near its 60 dB place.

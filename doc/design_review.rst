@@ -27,12 +27,12 @@ Review of the plan
      - Input gates leak picoamps into the summing nodes. A pseudo-resistor carrying I has only n UT/I of resistance, so f_hp60 would be hundreds of hertz and the summing-node CM would drift off VDD/2.
      - breaks locked rows
      - Common-mode leakage servo in ``pseudor``: sense gates against ``vcm``, an error amplifier whose output ``ctl`` drives both summing nodes through injector stacks that both source and sink. Gate current tabulated in ``doc/gate_leakage.rst``.
-     - ``gain`` fhp60_hz at every corner: met, below 1 Hz. ``function`` vsum_cm_err_mv: within 22 mV at every corner. One-device ``.op`` of the input device (``make leakage``): 0.5 to 5.5 pA.
+     - ``gain`` fhp60_hz: met, 0.55 Hz at tt (``highpass``, at most 1 Hz) and 0.31 to 2.30 Hz over the corners (``fhp60_all``, at most 5 Hz), CI run of 8cbf594. ``function`` vsum_cm_err_mv: within 22 mV at every corner. One-device ``.op`` of the input device (``make leakage``): 0.5 to 5.5 pA.
    * - DR-2
      - A single pseudo-resistor rectifies the 0.2 V peak swing and falls 40 to 80 times at fast_hot, so f_hp60 reaches 17 to 36 Hz.
      - breaks locked rows
      - Symmetric stacks of four back-to-back elements per side, wells on vdd. Same stacks in the ``cmfb`` sense.
-     - Own row ``fhp60_all`` (at most 5 Hz at every corner): met, at most 0.5 Hz. ``function`` at every corner: met.
+     - Own row ``fhp60_all`` (at most 5 Hz at every corner): met, at most 2.30 Hz at fast_hot (CI run of 8cbf594). ``function`` at every corner: met.
    * - DR-3
      - The summing nodes start near 0 V and a pseudo-resistor needs seconds to charge them, so start-up fails.
      - breaks a locked row
@@ -42,7 +42,7 @@ Review of the plan
      - GBW set by the unloaded FVF Gm would be 29 to 48 MHz and pm40 would fall to about 42 deg.
      - breaks a locked row
      - R_X (two 30 kOhm rppd) between the X nodes with a 1:2 signal mirror, so Gm1 is near 1/R_X, and Cc = 0.5 pF.
-     - ``loop`` pm40_deg at every corner: met, 59.6 to 71.9 deg. ``openloop`` gbw_mhz is printed.
+     - ``loop`` pm40_deg at every corner: met, 55.1 to 69.1 deg (CI run of 8cbf594). ``openloop`` prints the OTA's unity-gain frequency, fu_mhz.
    * - DR-5
      - The FVF input window is bounded on both sides. With the kit's low NMOS threshold the plain NMOS FVF fails the upper bound at fast_hot by about 0.4 V.
      - breaks locked rows
