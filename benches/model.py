@@ -9,6 +9,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from measure import MeasureError, upper_corner  # noqa: E402
+
 OSDI = ROOT / "build" / "model" / "pitgain.osdi"
 SOURCE = ROOT / "model" / "pitgain.va"
 
@@ -174,26 +177,18 @@ echo "c_total = $&c_total"
 
 # FITS
 
-def interpolate_log(frequency, values, level):
-    """First frequency where a falling curve crosses level, interpolated in log frequency."""
-    below = np.nonzero(values < level)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ModelBenchError(f"the curve never falls through {level:.4g}")
-    k = below[0]
-    fraction = (values[k - 1] - level) / (values[k - 1] - values[k])
-    return 10 ** (math.log10(frequency[k - 1]) + fraction * math.log10(frequency[k] / frequency[k - 1]))
-
-
 def fit_two_pole(frequency, gain, crossing=100.0):
     """A0 at the lowest frequency, p1 at its -3 dB point, p2 from the phase where |A| = crossing.
 
     The OTA has more poles past 30 kHz, so p2 is placed to give the right phase where the
     40 dB setting's loop crosses over (|A| near 100), not at the OTA's own unity gain.
     """
-    magnitude = np.abs(gain)
-    a0 = magnitude[0]
-    fp1 = interpolate_log(frequency, magnitude, a0 / math.sqrt(2))
-    at = interpolate_log(frequency, magnitude, crossing)
+    a0 = float(np.abs(gain[0]))
+    try:
+        fp1 = upper_corner(frequency, gain, frequency[0], 20 * math.log10(math.sqrt(2)))
+        at = upper_corner(frequency, gain, frequency[0], 20 * math.log10(a0 / crossing))
+    except MeasureError as error:
+        raise ModelBenchError(f"two-pole fit: {error}") from None
     phase = np.unwrap(np.angle(gain))
     lag = -float(np.interp(math.log10(at), np.log10(frequency), phase))
     extra = lag - math.atan(at / fp1)
@@ -240,13 +235,12 @@ def ota_fit(folder, header, netlist):
     swing = figures(log, ["swing_pos_v", "swing_neg_v"], "ota")
     ac = columns(folder / "ota_ac.txt", 6)
     frequency, gain = ac[:, 0], ac[:, 1] + 1j * ac[:, 2]
-    a0, fp1, fp2, crossing = fit_two_pole(frequency, gain)
+    a0, fp1, fp2, _ = fit_two_pole(frequency, gain)
     cinput = float(np.interp(3.0, np.log10(frequency), ac[:, 4]))
     vswing = (swing["swing_pos_v"] - swing["swing_neg_v"]) / 2
     if vswing <= 0:
         raise ModelBenchError(f"output swing fit gave {vswing:.3g} V")
-    return {"a0": a0, "fp1": fp1, "fp2": fp2, "vswing": vswing,
-            "ota_crossing": crossing, "ota_cin": cinput}
+    return {"a0": a0, "fp1": fp1, "fp2": fp2, "vswing": vswing, "ota_cin": cinput}
 
 
 def capin_fit(folder, header, netlist):

@@ -63,8 +63,8 @@ def read_values(path):
         if figures and figures[0][3] != unit:
             raise InputError(f"{path}:{number}: {row} in {unit!r}, earlier in {figures[0][3]!r}")
 
-        # The openloop bench prints a0_db from its meas line and again from echo, so a
-        # place can come twice. Both copies must agree to their printed precision.
+        # Runs up to commit 8cbf594 printed openloop's a0_db from its meas line and again
+        # from echo, so a place can come twice. Both copies must agree to their printed precision.
         twin = next((figure for figure in figures if figure[0] == where), None)
         if twin is not None:
             if not math.isclose(twin[2], value, rel_tol=1e-4, abs_tol=1e-12):
