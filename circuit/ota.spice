@@ -4,7 +4,7 @@
 * Inputs sit at VDD/2, so the NMOS input device leaves X only 0.3 V above vss at slow_cold.
 * The PMOS shunt folds the loop, which keeps 0.15 V or more of VDS on the input device
 * at slow_cold and 0.4 V at fast_hot (DR-5).
-XMINP dp ip xp vss sg13_lv_nmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u      ; 200 um^2 for flicker, weak inversion at 0.5 uA
+XMINP dp ip xp vss sg13_lv_nmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u      ; 200 um^2 for flicker, weak inversion at 493 nA
 XMINN dn in xn vss sg13_lv_nmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMIBP dp vps vdd vdd sg13_lv_pmos w=12u l=60u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u  ; Ib, eight reference fingers, gm/ID near 8
 XMIBN dn vps vdd vdd sg13_lv_pmos w=12u l=60u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u

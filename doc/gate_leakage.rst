@@ -22,8 +22,12 @@ below. Every figure here is from those transistor-level runs::
 * In the first table the source is held 0.2 V below the gate. A minimum-size
   device (0.15/0.13 um) and a 2/2 um device sit at the same bias for
   comparison.
-* In the second table the source is fed with 450 nA, the current of each input
-  device in the OTA, so VGS settles where the circuit will put it.
+* In the second table the source is fed with 450 nA, close to the current of
+  each input device in the OTA, so VGS settles near where the circuit puts it.
+  The circuit itself runs each input device at 493 nA at tt, from an ngspice
+  ``.op`` of the whole schematic at commit f6603d0, taken like the ``supply``
+  bench after a 20 ms ``optran``. Fed with 493 nA, the tt device draws 1.81 pA
+  (``python3 tools/gate_leakage.py --corner tt --current 493e-9``).
 * Ig is the model's own total gate current (``igs + igd + igb``), positive when
   it flows from the summing node into the gate. A 0 V source in series with
   each gate checks its name and sign. That probe resolves only 1e-16 to
@@ -65,8 +69,9 @@ Input device at 450 nA:
 What it means for the summing node
 ----------------------------------
 
-* At its operating current the input device draws 0.52 pA (slow_cold) to
-  5.5 pA (fast_hot) from its summing node into the gate, and 1.65 pA at tt.
+* At 450 nA the input device draws 0.52 pA (slow_cold) to 5.5 pA (fast_hot)
+  from its summing node into the gate, and 1.65 pA at tt (1.81 pA at the
+  493 nA of the circuit).
   The sign is the same at all four corners, so the servo must always source
   current into both summing nodes.
 * Without the servo that current would flow through the pseudo-resistor stack,

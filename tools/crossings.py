@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import hashlib
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from values import ValuesError, read_records
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
@@ -74,8 +75,7 @@ def read_table(path):
 
 
 def read_values(path):
-    with open(path, newline="") as handle:
-        return {(row["row"], row["where"]): row for row in csv.DictReader(handle)}
+    return {(record["row"], record["where"]): record for record in read_records(path)}
 
 
 def simulate(corner, out, jobs):
@@ -97,7 +97,11 @@ def judge(corner, out, returncode, rows):
     folder = ROOT / out / corner / "spec"
     if not (folder / "table.md").is_file() or not (folder / "values.csv").is_file():
         return {}, faults + [f"{folder} holds no table.md or values.csv"]
-    table, values = read_table(folder / "table.md"), read_values(folder / "values.csv")
+    table = read_table(folder / "table.md")
+    try:
+        values = read_values(folder / "values.csv")
+    except ValuesError as error:
+        return {}, faults + [str(error)]
 
     cells, missed = {}, False
     for row in rows:

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import fnmatch
 import json
 import math
@@ -9,6 +8,8 @@ import statistics
 import sys
 import tomllib
 
+from values import HEADER as VALUES_HEADER, ValuesError, read_records
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOOL = "tools/datasheet_table.py"
 ROWS_BEGIN = ".. datasheet-table begin"
@@ -16,7 +17,6 @@ ROWS_END = ".. datasheet-table end"
 AREAS_BEGIN = ".. datasheet-areas begin"
 AREAS_END = ".. datasheet-areas end"
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([0-9]+))?$")
 LIMIT = re.compile(r"^at (least|most) (\S+)$")
@@ -40,17 +40,14 @@ class InputError(Exception):
 def read_values(path):
     """Figures of one run, grouped by row, each as (where, text, value, unit, netlist)."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise InputError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+        records = read_records(path)
+    except ValuesError as error:
+        raise InputError(str(error)) from None
     rows = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise InputError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        row, where, value_text, unit, netlist = (field.strip() for field in fields)
+    for record in records:
+        number = record["line"]
+        fields = [record[key] for key in VALUES_HEADER]
+        row, where, value_text, unit, netlist = fields
         if not row or not WHERE.match(where) or not netlist:
             raise InputError(f"{path}:{number}: unreadable line {','.join(fields)!r}")
         try:
@@ -71,8 +68,6 @@ def read_values(path):
                 raise InputError(f"{path}:{number}: {row} at {where} is both {twin[1]} and {value_text}")
             continue
         figures.append((where, value_text, value, unit, netlist))
-    if not rows:
-        raise InputError(f"{path}: no figures")
     return rows
 
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
 import os
 import re
@@ -21,6 +20,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import read_raw  # noqa: E402
+from values import ValuesError, read_records  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -31,7 +31,6 @@ CHARGE = 1.602176634e-19  # C
 NEF_TEMP_K = 300.15
 NEF_BAND_HZ = (0.5, 100.0)
 NOISE_BANDS_HZ = ((0.5, 100.0), (0.5, 40.0))
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 FIGURE_SIZE = (8, 5)  # inches at 100 dpi
 DPI = 100
@@ -109,24 +108,10 @@ def noise_efficiency_factor(vrms, supply_a, bandwidth_hz, temp_k=NEF_TEMP_K):
 # RUN FOLDER
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != VALUES_HEADER:
-            raise DatasheetError(f"{path}: header {header} is not {','.join(VALUES_HEADER)}")
-        records = []
-        for number, fields in enumerate(reader, start=2):
-            if not fields:
-                continue
-            if len(fields) != len(VALUES_HEADER):
-                raise DatasheetError(f"{path}:{number}: {len(fields)} fields in {fields}")
-            records.append(dict(zip(VALUES_HEADER, fields), line=number))
-    if not records:
-        raise DatasheetError(f"{path} holds no figures")
-    return records
+    try:
+        return read_records(path)
+    except ValuesError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def figures(records, row, unit):

@@ -126,6 +126,20 @@ the machine and is not part of the repository. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. Until every row is met the run ends
 with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
 
+The Python packages of `requirements.txt` are installed in a virtual
+environment inside the clone, because the machine's Python may refuse
+`pip install`:
+
+```
+python3 -m venv .venv
+.venv/bin/python -m pip install -r requirements.txt
+. .venv/bin/activate
+```
+
+Activate it before running `make`, so that the Makefile, the pytest cases and
+the bench commands that `signoff` starts all find the packages. On Debian the
+`venv` module comes with the `python3-venv` package.
+
 | command | what it does |
 |---|---|
 | `make signoff` | draws the core, then runs `signoff run` on every configuration in `signoff/` (the main job) |
@@ -144,8 +158,9 @@ with `SIGNOFF OPEN`, and `signoff/pending` lists what is open and why.
 | `python3 tools/datasheet_table.py build/signoff/pitgain --commit HASH` | rewrites the datasheet's table of rows from a whole run |
 | `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`) |
 
-`.ci/run` installs what it uses and runs `make test`, `make model`, `make gds`,
-`make check`, then `make signoff`.
+`.ci/run` installs what it uses, makes the same `.venv` and puts it first on
+`PATH`, then runs `make test`, `make model`, `make gds`, `make check` and
+`make signoff`.
 
 ## Documents
 
