@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage plots datasheet-plots crossings gds clean
+.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage plots datasheet-plots crossings servo-loop gds clean
 
 all: kit model
 
@@ -58,6 +58,10 @@ leakage:
 
 plots:
 	$(PYTHON) tools/plot_gain.py doc/gain_tt.png
+
+# The behavioural deck of the summing-node loops, one corner or all four, in seconds
+servo-loop:
+	$(PYTHON) tools/servo_loop.py $(CORNER) --out build/servo_loop
 
 # Each block's shortest benches at the crossings of the ranges, outside CI
 crossings: kit
