@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage plots datasheet-plots crossings servo-loop gds clean
+.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage picoamp plots datasheet-plots crossings servo-loop gds clean
 
 all: kit model
 
@@ -55,6 +55,9 @@ gmid:
 
 leakage:
 	$(PYTHON) tools/gate_leakage.py
+
+picoamp:
+	$(PYTHON) tools/picoamp_units.py
 
 plots:
 	$(PYTHON) tools/plot_gain.py doc/gain_tt.png
