@@ -31,7 +31,9 @@ XRN4B outp mn4 mn4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.
 * capacitor ratios and UT, not the corner's leakage.
 
 * PICOAMP REFERENCE
-* A 1:270 W/L step takes 25 nA down to about 190 pA, which flows in the wide pp diode.
+* A 1:267 W/L step from 25 nA gives 189 pA at tt, twice what the ratio predicts, and 153
+* to 242 pA over the corners (the bias block with these six devices alone). It flows in
+* the wide pp diode.
 * The diode current is kept high because pp holds about 1 pF of tail gates and must
 * settle in a millisecond. The W/L steps do not hold over corners: a 0.3u/30u tail
 * carries 0.41 pA at tt, 0.06 pA at slow_cold and 1.2 pA at fast_hot (one-device runs).
@@ -40,7 +42,7 @@ XBR2 pa pa vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XBR3 na pa vdd vdd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; about 190 pA
 XBR4 na na vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBR5 pp na vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; copies XBR4
-XBR6 pp pp vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1 as=2.55p ad=2.55p ps=15.7u pd=15.7u    ; 250 times a tail unit
+XBR6 pp pp vdd vdd sg13_hv_pmos w=7.5u l=1u ng=1 as=2.55p ad=2.55p ps=15.7u pd=15.7u    ; 750 times the W/L of a 0.3u/30u tail
 
 * OUTPUT ATTENUATOR
 * One divider between the outputs gives two taps: gip/gin at about 1/4 of the output DM

@@ -718,8 +718,9 @@ through MOS resistors and Miller compensation) and changes the following.
   bandwidth, so Cc and R_X are set for 40 dB (row ``pm40``).
 * **Strong-inversion current sources.** The sources that carry signal run at a
   gm/ID of 8 to 11 at tt with 40 to 90 um^2 of gate each, fed from two local
-  reference diodes whose noise is common mode. Each input branch carries
-  450 nA and each input device has 200 um^2 of gate. Built from the small bias
+  reference diodes whose noise is common mode. Each input branch is sized for
+  450 nA and carries 493 nA at tt (the ``.op`` named in ``doc/gate_leakage.rst``),
+  and each input device has 200 um^2 of gate. Built from the small bias
   units in moderate inversion, the OTA alone gave 346 nV/rtHz at 1 kHz in a
   ``.noise`` run of its schematic at tt, nearly all flicker of the current
   sources

@@ -31,8 +31,9 @@ nodes. Every device whose current matters at that level is thick-oxide
   proportional gain with it. Both pairs share
   the output mirrors that sink from the summing nodes, and matched sources
   return their common-mode part.
-* All tails come from one reference, ``pp``, 190 pA (run not recorded) in a
-  wide diode taken from half a ``vbn`` unit. At 40 dB the feedback capacitance
+* All tails come from one reference, ``pp``, 189 pA at tt and 153 to 242 pA
+  over the corners (the extracted bias block with the six reference devices of
+  ``pseudor``, scratch runs), in a wide diode taken from half a ``vbn`` unit. At 40 dB the feedback capacitance
   is 9.9 Cf, so the gain pins switch in more tail units.
 * Two pairs with a 1:3000 W/L ratio drive the integrator with up to 40 pA once
   the output DM passes about 1 V, so a railed part leaves the rail in about a
@@ -206,6 +207,7 @@ real root, 60 dB (Hz)                          0.068     0.080      0.057     0.
 complex pair, 60 dB (Hz)                       0.304     0.360      0.255     0.255
 damping of the pair, 60 dB                     0.79      0.79       0.79      0.79
 damping of the pair, 40 dB                     0.80      0.80       0.80      0.80
+best damping at 40 dB with a_l = 1             0.21      0.21       0.21      0.21
 DM crossover in phase 2, 60 dB (Hz)            517       609        432       432
 DM phase margin in phase 2, 60 dB (deg)        59.2      56.5       58.5      61.2
 DM crossover in phase 2, 40 dB (Hz)            533       632        447       447

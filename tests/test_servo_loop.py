@@ -174,7 +174,7 @@ def test_garbled_echo_fails(text):
 
 def test_empty_run_folder_fails_every_figure(tmp_path):
     result, failures = servo_loop.figures(tmp_path, servo_loop.element_values("tt"), "")
-    assert set(result) == {"irange_pa", "inj_max_pa", "cm_design_fc_hz"}
+    assert set(result) == {"irange_pa", "inj_max_pa", "cm_design_fc_hz", "dm40_unity_best_zeta"}
     assert len(failures) == 4 + 1 + 4 + 4
 
 
@@ -196,3 +196,11 @@ def test_deck_that_does_not_parse_fails(tmp_path, monkeypatch):
     result, failures = servo_loop.run_corner("tt", tmp_path / "run")
     assert result == {}
     assert failures and "ngspice failed" in failures[0]
+
+
+def test_best_damping_needs_low_pass_gain_at_40_db():
+    cf40 = 9.911 * 20e-15
+    unity = servo_loop.best_damping(cf40, 0.2e-12, points=40)
+    raised = servo_loop.best_damping(cf40, 10 * 0.2e-12, points=40)
+    assert 0.15 < unity < 0.3
+    assert raised > 0.7

@@ -179,6 +179,20 @@ def dm_polynomial(cfb, cp_gain, wl, gk):
     return [cfb, (cfb + cp_gain) * wl, gk, gk * wl]
 
 
+def best_damping(cfb, cp_gain, wl_range=(1e-2, 1e2), gk_range=(1e-16, 1e-10), points=80):
+    """Largest damping of the slowest-damped root over a grid of w_l and G_K.
+
+    With a_l C_p no larger than Cf_eff the proportional path cannot damp the loop at any
+    rate, which is why the low-pass gain follows the gain code.
+    """
+    best = 0.0
+    for wl in np.geomspace(*wl_range, points):
+        for gk in np.geomspace(*gk_range, points):
+            worst = min(damping for _, damping in root_damping(dm_polynomial(cfb, cp_gain, wl, gk)))
+            best = max(best, worst)
+    return best
+
+
 def dm_loop_gain(frequency, cfb, cp_gain, wl, gk):
     """The loop gain whose return difference is the polynomial above."""
     s = 2j * math.pi * np.asarray(frequency)
@@ -282,6 +296,9 @@ def figures(folder, values, stdout):
                 result[f"{loop}_root{number}_zeta"] = damping
         except MeasureError as error:
             failures.append(f"{loop}: {error}")
+
+    # 40 dB with the 60 dB low-pass gain, over every w_l and G_K
+    result["dm40_unity_best_zeta"] = best_damping(values["cf40"], values["al60"] * values["cp"])
 
     # The slow loops must match their polynomial. The fast ones cross within a decade of the
     # main loop's bandwidth, which the polynomial leaves out, so they are only printed.

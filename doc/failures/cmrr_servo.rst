@@ -42,3 +42,19 @@ The ``cmrr`` bench of a CI run on the schematic of ``pseudor`` with the drawn
 sample 2, 5 of the 120 samples under 55 dB, and 60.3 dB at tt. Those sources
 were removed afterwards to mend the start-up at slow_cold
 (``doc/failures/dm_servo.rst``), and ``cmrr`` did not run again in this form.
+
+A sixth attempt replaced the injector stacks with current sources, in a scratch
+copy of ``pseudor`` with the rest of the tree unchanged. A thick-oxide pair with
+a 20 pA tail (four 5 pA units of a count-mirror reference) compared the
+summing-node CM with ``vcm``, and its branch currents were copied one to one
+into both nodes, the reference branch as sources and the sense branch as sinks.
+The 25 nA pair of the old servo stayed as a far path, whose branches were copied
+into the nodes only above three quarters of its tail. ``signoff sim`` of
+``servo_cm`` at tt gave 2.66 Hz with 74.8 degrees at 60 dB and 4.39 Hz with
+82.3 degrees at 40 dB, and ``startup_cm`` was met at tt. ``cmrr`` at fast_hot
+(30 samples) fell to 35.8 dB, with 24 samples under 55 dB. Cause: the mismatch
+of the 10 pA standing copies is a DM current that the present DM servo cannot
+return, so sample 6 sat at 0.85 V of output DM at the 20 ms operating point and
+its AC answer was taken at a saturated output. Not adopted. The current-source
+injectors need the rebuilt DM servo, with its range, and a CMRR taken from a
+settled state.

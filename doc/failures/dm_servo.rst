@@ -111,3 +111,84 @@ was not settled: the same run with reltol 1e-5 reached 0.6 s in 17 minutes and
 was stopped.
 
 What stays open is listed in ``signoff/pending`` with its figures.
+
+Attempts 11 to 13 built the plan's rewritten summing-node DC in transistors, in
+a scratch copy of ``pseudor`` and of the benches, with a ``fsettle`` port on
+``pseudor`` and ``pitgain``. They were judged on the whole preamplifier at tt,
+matched, through ``signoff sim`` in a scratch copy of the tree (OTA and bias
+extracted, the rest on its schematic) and with transient decks made from those
+runs. The scratch netlist is not in the project, and ``pseudor`` is unchanged.
+The first cut had these parts:
+
+* Every tail comes from one 50 nA ``vbn`` unit through divide-by-ten count
+  mirrors of identical units (5 nA, 0.5 nA, 50 pA and 5 pA per unit), with
+  series stacks of identical units for 1 pA and 2.5 pA. One-device runs of
+  these units are in ``doc/picoamp_units.rst``.
+* The low-pass is one follower per side with 1 pA tails and 24 pF between
+  ``lpp`` and ``lpn``. Its gain is 1 at 60 dB and 11 at 40 dB, the ratio of its
+  input and feedback tails, because C_p is no larger than the 40 dB feedback
+  capacitance. C_p is 0.2 pF on each summing node.
+* The integrator is fully differential, with a 256 um^2 thick-oxide pair on 1/6
+  taps of two dividers of identical diode elements, a 2.5 pA tail and 20 pF
+  between its two state nodes. Their common mode is held at 3/4 of the supply.
+  Followers and a six-element divider feed a 1 pA injector pair, whose linear
+  range then spans the state's swing, so the state cannot wind up.
+* ``fsettle`` adds 1 nA to every low-pass tail and switches in a 10 nA
+  thin-oxide pair beside the integrator's, and a window pair steers up to a
+  nanoamp into the summing nodes once the output DM leaves about 40 mV.
+
+11. With ``fsettle`` high from power-up, the output DM swung between -1 V and
+    +0.7 V for the whole 20 ms. Cause: the window path is a relay. Its rectified
+    current crosses the 40 mV edge with a loop gain far above the amplifier's
+    closed-loop bandwidth, so it overshoots into the other branch. A 15/16
+    threshold (a 0.94 um device against a 1 um tail unit) with eight-fold copies
+    then railed the output at -1.19 V in the operating point. Why it did not
+    pull back was not settled; the threshold leaves only 6 % of the tail as
+    margin. Fix: not adopted. The window must sit far outside the fast loop's
+    range, with a smooth onset, and its threshold must be a count of the tail's
+    own units.
+12. Without the window path the fast loop took the output DM from -0.34 V to
+    -29 mV in 2 ms and then stalled for about 10 ms with the integrator at its
+    limit. Cause: the common-mode servo's linear tail had been left out of the
+    scratch netlist, and the injector's mirror nodes were still at 0.06 to
+    0.07 V after 8 ms, against 0.2 V when the same injector runs alone. At
+    0.5 pA on about 128 fF of gate (estimated from the device areas) they take
+    tens of milliseconds. Ammeters on every branch into the summing nodes
+    showed the injector carrying 6 fA. Fix: the tail restored and the mirrors
+    cut to 0.3/2 um. With ``fsettle`` held high the output DM then stayed within
+    3 mV for 50 ms while the integrator state was still moving by tens of
+    millivolts. By hand, the 10 nA fast pair puts the phase-2 zero near 20 Hz,
+    against the plan's 250 Hz.
+13. Releasing ``fsettle`` stopped ngspice with "timestep too small" (trouble
+    with node ``inp``) as ``fsettle`` fell through about 0.8 V, with a 10 us and
+    with a 1 ms edge, with and without ``chgtol=1e-16``. No node moved fast
+    there. After the thick-oxide series switches were lengthened to 1 um, the
+    operating point with ``fsettle`` high no longer converged, and the
+    normal-mode gain bench read -28 dB at 60 dB. Fix: not adopted. The
+    one-device runs show that a series switch cannot cut a picoamp tail at
+    fast_hot anyway (``doc/picoamp_units.rst``). The next cut switches every
+    fast tail at its gate only, with long units.
+
+The normal-mode cut of attempt 11, before the fast settle was exercised, met the
+gain rows at tt from the 20 ms operating point (gain60 -0.10 dB, gain40
+-0.01 dB, bw60 3246 Hz, fhp60 0.076 Hz, fhp40 0.74 Hz). That state was not
+settled, though: the output DM of the matched part sat at -0.35 V, and the
+integrator state's common mode at 0.46 V against 0.9 V, still charging at
+picoamps from power-up. The ``servo_dm`` probe read a flat -8 dB there, because
+both input pairs were saturated. Every bench of the rebuilt servo must
+therefore take its state from ``fsettle``. The integrator state also needs a
+power-up common mode from capacitor ratios, 3:1 to vdd and vss.
+
+The injector of attempt 13 (followers, a six-element divider and an NMOS pair
+with a 1 pA tail, mirrored by 0.3/2 um PMOS devices into the summing nodes)
+was then run as a block at each corner, with the state forced around 3/4 of the
+supply and the summing nodes held at VDD/2 (scratch decks of its devices, kit
+models, fed from a 50 pA ten-unit diode). The DM injection at 0.6 V of state DM
+was 0.41 pA at tt and 0.34 pA at slow_hot, close to the design. At fast_hot it
+was 0.09 pA with 0.95 pA standing on each side, because the PMOS mirrors at
+0.5 pA sit 26 mV from their zero-drive floor and stop copying. At slow_cold the
+operating point read nanoamps in the mirror outputs, which no device current can
+explain, so that solution was not trusted. The next cut sizes every picoamp
+mirror for at least 100 mV of gate drive at fast_hot (long, narrow devices, or
+NMOS sinks), and sets the state's common mode from the headroom of the
+integrator pair and the injector at slow_cold and fast_hot together.
