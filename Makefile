@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage picoamp plots datasheet-plots crossings servo-loop gds clean
+.PHONY: all kit model model-fit linearity spectrum codes test check signoff sim gmid leakage picoamp plots datasheet-plots crossings servo-loop dm-current gds clean
 
 all: kit model
 
@@ -65,6 +65,14 @@ plots:
 # The behavioural deck of the summing-node loops, one corner or all four, in seconds
 servo-loop:
 	$(PYTHON) tools/servo_loop.py $(CORNER) --out build/servo_loop
+
+# The DM current of 10 mismatched samples at every corner, held at zero output DM by an
+# ideal bench servo. The bench and its row live in a copy of the configuration, outside CI.
+DM_CONFIG := build/dm_current/pitgain_dm.toml
+dm-current: kit gds model
+	mkdir -p build/dm_current
+	cat signoff/pitgain.toml benches/dm_current.toml > $(DM_CONFIG)
+	@status=0; for corner in tt slow_cold slow_hot fast_hot; do signoff sim $(DM_CONFIG) dm_current --corner $$corner --samples 10 || status=1; done; exit $$status
 
 # Each block's shortest benches at the crossings of the ranges, outside CI
 crossings: kit

@@ -92,6 +92,38 @@ text above name their own runs.
   summing-node CM and the 60 dB tone.
 * ``gain`` prints the high-pass corner, which is the DM servo's.
 
+DM current of mismatched parts
+------------------------------
+
+The injector range of the rebuilt servo is set from the DM current that each
+mismatched part's summing nodes need. ``benches/dm_current.sp`` holds the
+output DM at zero with an ideal proportional-integral bench servo, which crosses
+at 100 Hz with its zero at 25 Hz, and prints the current it draws out of
+``sump`` and pushes into ``sumn``. The bench servo is a stimulus outside the
+IP. The DM servo of ``pseudor`` stays in the circuit, but it is far slower and
+sees almost no error, so the figure is the current needed beyond its injection
+at its power-up balance. ``make dm-current`` runs 10 fixed-seed samples at every
+corner, outside CI. The figures below are from that bench through ``signoff
+sim`` on the circuits of commit f6603d0, at 60 dB, with the OTA and bias extracted
+and the rest on the schematic.
+
+==========  =================  ====================  ==================
+corner      largest (pA)       sample                residual DM (mV)
+==========  =================  ====================  ==================
+tt          0.113              9                     at most 2.2
+slow_cold   0.088              3                     at most 2.6
+slow_hot    0.106              4                     at most 1.5
+fast_hot    0.196              9                     at most 1.8
+==========  =================  ====================  ==================
+
+The matched part at tt needs -0.001 pA. A bench current of 0.3 pA drawn from
+``sump`` alone moved the reading by -0.150 pA, its DM half, which checks the
+bench's sign and scale. The readings depend on the time step at the 0.1 pA
+level: fast_hot sample 9 read -0.196 pA at 5 us steps and -0.25 to -0.32 pA at
+2.5, 7, 10 and 20 us, while the matched part stays within 0.01 pA. Even the
+largest of those readings gives 1.5 x 0.32 = 0.48 pA, so the floor of 0.5 pA
+sets I_range. The behavioural deck uses 1 pA.
+
 Behavioural loop deck
 ---------------------
 

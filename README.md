@@ -154,6 +154,9 @@ the bench commands that `signoff` starts all find the packages. On Debian the
 | `make model` | compiles `model/pitgain.va` with OpenVAF into `build/model/pitgain.osdi` |
 | `make model-fit CORNER=tt` | runs the model bench at one corner, which fits the model from block runs |
 | `make codes`, `make spectrum`, `make linearity` | records on the fitted model, too long for CI (`doc/model.rst`) |
+| `make servo-loop CORNER=all` | the behavioural deck of both summing-node loops, with fast settle, at one corner or all four, in seconds (`doc/summing_node.rst`) |
+| `make dm-current` | the DM current each of 10 mismatched samples needs at every corner, with an ideal bench servo, outside CI (`doc/summing_node.rst`) |
+| `make picoamp` | one-device runs of picoamp count mirrors, off currents and junction leakage at every corner (`doc/picoamp_units.rst`) |
 | `make datasheet-plots DATASHEET_RUN=build/signoff/pitgain` | remakes the datasheet's plots from a whole run |
 | `python3 tools/datasheet_table.py build/signoff/pitgain --commit HASH` | rewrites the datasheet's table of rows from a whole run |
 | `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`) |
@@ -169,8 +172,8 @@ the bench commands that `signoff` starts all find the packages. On Debian the
 * `doc/model.rst`: the Verilog-A model, its fit and its records.
 * `doc/design_review.rst`: the faults found in the plan, each with its fix and
   the test or run that covers it.
-* `doc/gate_leakage.rst`, `doc/summing_node.rst`, `doc/output_cm.rst`: design
-  notes.
+* `doc/gate_leakage.rst`, `doc/summing_node.rst`, `doc/output_cm.rst`,
+  `doc/picoamp_units.rst`: design notes.
 * `doc/crossings.rst`: the shortest benches at the other crossings of the ranges.
 * `doc/run_budget.rst`: core-minutes per bench of a whole run.
 * `doc/layout_core.png`: the drawn `ota` and `bias` (made by `layout/plot_core.py`).
