@@ -104,7 +104,7 @@ IP. The DM servo of ``pseudor`` stays in the circuit, but it is far slower and
 sees almost no error, so the figure is the current needed beyond its injection
 at its power-up balance. ``make dm-current`` runs 10 fixed-seed samples at every
 corner, outside CI. The figures below are from that bench through ``signoff
-sim`` on the circuits of commit f6603d0, at 60 dB, with the OTA and bias extracted
+sim`` on the circuits of commit f6603d0 (``make dm-current`` on commit bc12244 gave the same figures), at 60 dB, with the OTA and bias extracted
 and the rest on the schematic.
 
 ==========  =================  ====================  ==================

@@ -192,3 +192,19 @@ explain, so that solution was not trusted. The next cut sizes every picoamp
 mirror for at least 100 mV of gate drive at fast_hot (long, narrow devices, or
 NMOS sinks), and sets the state's common mode from the headroom of the
 integrator pair and the injector at slow_cold and fast_hot together.
+
+14. A second cut in the same scratch copy applied those lessons. Every
+    picoamp mirror is long enough for about 100 mV of gate drive at fast_hot.
+    The injector is a PMOS pair with long NMOS sinks. The window tail and its
+    threshold are 16 and 15 units of one diode, which puts the window's edge
+    near 95 mV of output DM with a third of a nanoamp behind it. Every fast and
+    gain-coded group is switched at its gate only. On the whole preamplifier at
+    tt the gain bench met its rows from the 20 ms state (gain60 -0.14 dB,
+    fhp60 0.18 Hz, fhp40 0.08 Hz). With ``fsettle`` asserted for the 20 ms
+    operating point the output DM ended at -33 mV with the integrator state at
+    +183 mV. After release it wandered to -169 mV at 20 ms, came back to -37 mV
+    at 0.2 s and then ran to -0.78 V at 0.5 s. A bench of ``pseudor`` alone on a
+    behavioural plant (C_T, Cf and an ideal OTA with one pole) was too stiff to
+    finish half a second of transient in 20 minutes. Not adopted. The next step
+    is to verify each block on its own at every corner, its range, gain and
+    speed, before the whole loop is closed again.
