@@ -242,7 +242,7 @@ the klayout module. To regenerate both after a run::
 .. datasheet-table begin
 
 This table is written by ``tools/datasheet_table.py`` from the ``signoff run signoff/pitgain.toml`` of commit
-8cbf594 (verdict OPEN). Min and max are taken over every corner and mismatch
+f200b15 (verdict OPEN). Min and max are taken over every corner and mismatch
 sample. Typ is the tt figure, or for a row judged on mismatch samples alone the lower
 median of its tt samples. A row that is listed in ``signoff/pending`` is open, with its
 reason in the notes below the table.
@@ -353,9 +353,9 @@ reason in the notes below the table.
    * - ``a0_stretch``
      - OTA open-loop DC gain, stretch
      - at least 110
-     - 96.59513
-     - 96.59513
-     - 96.59513
+     - 96.5951
+     - 96.5951
+     - 96.5951
      - dB
      - stretch, missed
      - OTA and bias extracted, rest schematic

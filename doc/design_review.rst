@@ -142,6 +142,96 @@ which the README's results name, gave the same figure for every row.
      - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
      - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at every corner): missed, 137.6 ms at slow_hot and 146.8 ms at tt (14 of 40 and 21 of 40 samples past 100 ms); listed
 
+Review of the DC servo, second round
+------------------------------------
+
+The second build met every locked row on matched parts and missed ``cmrr``,
+and a mismatched part did not hold its DC. The plan's summing-node DC was
+rewritten around five laws (constants from the reference by exact ratios,
+separate states for the injection and the damping, swing limits inside each
+stage) and a fast-settle input ``fsettle``. The rewritten servo is built so far
+as the behavioural deck ``model/servo_loop.cir`` (figures of the model,
+``make servo-loop CORNER=all``, ``doc/summing_node.rst``) and as four
+transistor attempts in a scratch copy, not adopted
+(``doc/failures/dm_servo.rst``, attempts 11 to 14). ``pseudor`` is still the
+second build, so every row figure below is from the CI run of commit f200b15, on
+the schematic of ``pseudor`` with the extracted ``ota`` and ``bias``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - M-3
+     - After 3 s all ten mismatched samples at tt sit hundreds of millivolts off, because every DM servo constant is a sub-picoamp tail cut by a W/L step in weak inversion.
+     - breaks the plan's own rows
+     - Every constant from the 100 nA reference by counts and series stacks of identical units. One-device runs (``make picoamp``, ``doc/picoamp_units.rst``) show those ratios at every corner. The DM current of each mismatched sample is measured with an ideal bench servo (``make dm-current``, ``doc/summing_node.rst``).
+     - ``settle_vod`` at tt: missed, -520 to +338 mV after 3 s, 10 of 10 samples outside 20 mV; listed. ``servo_loop`` (model): normal-rate loops cross at 0.44 to 0.62 Hz with 68.7 to 69.5 degrees at both settings. The transistor servo is not built.
+   * - M-4
+     - After a 300 mV electrode step the integrator winds up and the output crosses from one rail to the other.
+     - breaks the plan's own row
+     - Swing limits inside each stage, and ``fsettle`` phase 1.
+     - ``overload``: missed, 1.3 s at tt, slow_cold and slow_hot and 0.23 s at fast_hot; listed. ``overload_fs`` is not written, because ``fsettle`` is not in the IP yet (listed). ``servo_loop`` (model): recovery from a rail 2.3 to 3.4 s without ``fsettle`` and 0.8 to 1.3 ms with it.
+   * - M-5
+     - A plain DC solve of the whole preamplifier is no shortcut to the settled state.
+     - cost
+     - Settled states come from transients with ``fsettle``.
+     - Not built. In attempt 11 the 20 ms state without ``fsettle`` was unsettled for the rebuilt servo too (output DM -0.35 V on a matched part at tt, scratch run).
+   * - M-6
+     - The in-band noise over 0.5 to 100 Hz at 60 dB is set by the shot noise of the gate current and of the currents that return it.
+     - no locked row
+     - A datasheet item with its cause.
+     - ``doc/datasheet.rst``: 20.2 uVrms at tt and 64.9 uVrms at fast_hot (CI run of 8cbf594, extracted OTA and bias).
+   * - M-7
+     - The CM loop's crossover follows the leakage, from 0.04 Hz at slow_cold to 36 Hz at fast_hot, through the stacks' conductance.
+     - breaks the plan's own row
+     - Current-source injectors of high output impedance, a flat-gain amplifier, and a crossover of at most 5 Hz at fast_hot.
+     - ``servo_cm_pm``: met, 104 degrees at slow_hot; ``servo_cm_fc`` is not written until the injectors are rebuilt (listed). Scratch attempt 6 in ``doc/failures/cmrr_servo.rst``: 2.66 and 4.39 Hz with 75 and 82 degrees at tt, but ``cmrr`` fell to 35.8 dB from the 20 ms state. ``servo_loop`` (model): 0.84 to 2.44 Hz, 90 degrees.
+   * - M-8
+     - With C_p = 1 pF the slowest root is near 0.066 per second, and after 20 ms of fast settle the output DM dips by 38 mV.
+     - breaks the plan's own rows
+     - C_p = 0.2 pF and N = 1000.
+     - ``servo_loop`` (model), C_p = 0.2 pF, 0.3 pA of DM current, 20 ms of ``fsettle``: 0.04 to 1.27 mV after release. ``settle_drift`` is not written (listed).
+   * - R4-1
+     - With C_p and K on one node the slow root tends to K/C_p, so no fast mode can settle the injection.
+     - breaks the plan's own rows
+     - Separate low-pass and integrator states, both sped up by ``fsettle``.
+     - ``servo_loop`` (model), releases after 20 ms: at I_range/1.5 the peak is at most 5.4 mV and the drift 2.2 mV/s. At 0.9 I_range the peak is 448 to 881 mV, because the tanh injector keeps 0.19 of K there, which is why I_range must be at least 1.5 times the largest need.
+   * - R4-2
+     - A 300 mV step leaves about 3 pC per side, more than C_p and the injector can move in a second.
+     - breaks the plan's own row
+     - ``fsettle`` phase 1, a nanoamp path steered by the sign of the output DM outside the window.
+     - ``servo_loop`` (model): rail recovery with ``fsettle`` 0.8 to 1.3 ms. In transistors the first window path limit-cycled (attempt 11). ``overload_fs`` is not written (listed).
+   * - R4-3
+     - A 2 pF C_p raises the noise at slow_hot to about 157 nV/rtHz.
+     - breaks a locked row
+     - C_p of 0.2 to 0.5 pF, and every summing-node capacitance budgeted.
+     - ``noise60``: met, 136 nV/rtHz at slow_hot, with today's ``pseudor``, which has no C_p.
+   * - R4-4
+     - The CM servo's amplifier answers 50 Hz with a gain of several tens, so its mismatched stacks turn the electrode CM into DM.
+     - breaks a locked row
+     - Current-source injectors with a flat-gain amplifier (M-7).
+     - ``cmrr``: missed, 50.3 dB at fast_hot sample 27 (5 of 120 samples under 55 dB); listed. The rows still linearise the 20 ms state (``cmrr_settled``, listed).
+   * - R4-5
+     - Without ``fsettle``, the mismatched start-up and overload runs would each need about 5 s of transient.
+     - cost
+     - Settled-state benches use ``fsettle``. The slow loop's own recovery is judged on ``servo_loop``. ``startup`` and ``overload`` keep their spans.
+     - The CI run of f200b15 took 33 minutes on 8 cores (231 core-minutes) (``doc/run_budget.rst``). No bench was added to CI. ``make dm-current`` and ``make servo-loop`` are recorded make targets.
+   * - T-1
+     - At 40 dB the feedback capacitance is 9.911 Cf, about as large as C_p, so the proportional conductance C_p w_l exists only within a factor C_p/Cf_eff of w_l. A scan of the plan's loop polynomial over w_l and G_K finds a best damping of 0.21 with C_p = 0.2 pF (``make servo-loop``, figure dm40_unity_best_zeta, model) and 0.44 with 0.5 pF (a scratch scan of the same polynomial).
+     - breaks the plan's own row (``servo_dm_pm`` at 40 dB)
+     - The low-pass gain follows the gain code (1 at 60 dB, about 10 at 40 dB), while w_l does not.
+     - ``servo_loop`` (model): 40 dB crossover 0.45 to 0.63 Hz with 69.4 to 69.5 degrees.
+   * - T-2
+     - At fast_hot a thick-oxide device with zero gate drive leaks about a picoamp and a thin-oxide switch nanoamps, and a 1 um wide device sits near zero gate drive at 1 pA. A switched picoamp tail cannot be cut by a series switch, and a picoamp node with 100 fF of gate settles in tens of milliseconds.
+     - breaks the plan's own rows (fast settle, gain-code switching)
+     - Switched tails mirror a diode of their own that is fed through a switch and pulled to vss, with long units. Picoamp mirror nodes carry small gates.
+     - One-device runs, ``make picoamp`` (``doc/picoamp_units.rst``). Transistor attempts 12 and 13 in ``doc/failures/dm_servo.rst``.
+
 Changes to the architecture
 ---------------------------
 
@@ -150,7 +240,7 @@ cases above and is covered by the same benches.
 
 * Folded FVF (DR-5).
 * Current sources in strong inversion from two local reference diodes, and
-  450 nA in each input branch, for flicker noise
+  about 490 nA in each input branch at tt, for flicker noise
   (``doc/failures/current_source_flicker.rst``).
 * The local CMFB uses eight replica-biased MR elements per side, keepers, and
   0.1 pF across each MR string (``doc/failures/local_cmfb_latch.rst``,

@@ -55,15 +55,15 @@ own high-pass corner).
 
 The table is printed by `tools/results_table.py build/signoff/pitgain/report.json`
 from the `signoff run signoff/pitgain.toml` that `.ci/run` made on a clean
-clone of commit 8cbf594 with an empty HOME (`SIGNOFF OPEN`, every failing row
+clone of commit f200b15 with an empty HOME (`SIGNOFF OPEN`, every failing row
 listed in `signoff/pending`, the three fault entries of the two planted circuit faults caught). Mismatch
 rows give the sample, and "listed" marks a row that is open in
 `signoff/pending` with its reason. The stretch rows were missed in the same
 run: `cmrr_stretch` 50.3 dB against 70 (59 of 120 samples under 70 dB) and
 `a0_stretch` 96.6 dB at tt against 110. In the same CI run
 `signoff run signoff/ota.toml` and `signoff/bias.toml` ended `SIGNOFF PASS`
-(zero DRC errors, LVS match, the layout fault caught) and 126 pytest cases
-passed. The whole `.ci/run` took 32 minutes on 8 cores, and
+(zero DRC errors, LVS match, the layout fault caught) and 179 pytest cases
+passed. The whole `.ci/run` took 33 minutes on 8 cores, and
 `doc/run_budget.rst` gives the core-minutes of each bench.
 
 | Row | Status | Worst figure, limit and spread |
@@ -115,6 +115,17 @@ Open items, each with its figure, are in `signoff/pending`. The largest are the
 output DM of mismatched parts, which still wanders by hundreds of millivolts
 after 3 s and after 10 s, recovery from a 300 mV electrode step and start-up of
 mismatched parts, which take longer than their limits, and CMRR at fast_hot.
+
+`pseudor` is still the DC servo of the second build. Its replacement, with
+separate low-pass and integrator states, constants set from the reference by
+counts of identical units, current-source CM injectors and a fast-settle input
+`fsettle`, exists so far as the behavioural deck `model/servo_loop.cir`
+(`make servo-loop`, figures of the model in `doc/summing_node.rst`). The DM
+current it must return was measured on the transistors with an ideal bench
+servo (`make dm-current`): at most 0.196 pA over 10 samples at each corner, so
+its injector range is 0.5 pA or more. Four transistor attempts in a scratch copy
+were not adopted; `doc/failures/dm_servo.rst` (attempts 11 to 14) and
+`doc/picoamp_units.rst` give what they showed.
 
 The datasheet is `doc/datasheet.rst`. The Verilog-A model `model/pitgain.va`
 and its fit from block runs are described in `doc/model.rst`.
