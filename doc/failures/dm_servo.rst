@@ -208,3 +208,28 @@ integrator pair and the injector at slow_cold and fast_hot together.
     finish half a second of transient in 20 minutes. Not adopted. The next step
     is to verify each block on its own at every corner, its range, gain and
     speed, before the whole loop is closed again.
+
+    The second cut's injector was then run alone at every corner from a
+    200 ms settling transient (scratch decks of its devices, kit models, the
+    state forced around 3/4 of the supply, the summing nodes held at VDD/2; a
+    plain ``op`` of these picoamp nodes gave nanoamps of either sign and was
+    discarded). DM injection against state DM:
+
+    ==========  ========  ========  ========  ================================
+    corner      0.2 V     0.4 V     0.6 V     note
+    ==========  ========  ========  ========  ================================
+    tt          0.15 pA   0.29 pA   0.37 pA
+    slow_cold   0.19 pA   0.31 pA   0.42 pA
+    slow_hot    0.08 pA   0.18 pA   0.24 pA
+    fast_hot    0.04 pA   0.05 pA   0.05 pA   the divider's taps follow one end
+    ==========  ========  ========  ========  ================================
+
+    With the six diode elements replaced by ideal 1 TOhm resistors the taps
+    stayed at their midpoint at fast_hot, and the injection at 0.6 V rose to
+    0.22 pA there and 0.28 pA at slow_hot. The divider of thin-oxide diode
+    elements, each with its wells on its own terminals, therefore loses its
+    ratio at fast_hot. Leakage of those wells into the substrate is the likely
+    cause; it was not checked one element at a time. The same elements form
+    the integrator's input taps of this cut and the attenuator of today's
+    ``pseudor``. The next cut needs a divider whose leakage goes to a driven
+    node, and the injector's gain must be checked hot.
