@@ -231,5 +231,10 @@ integrator pair and the injector at slow_cold and fast_hot together.
     ratio at fast_hot. Leakage of those wells into the substrate is the likely
     cause; it was not checked one element at a time. The same elements form
     the integrator's input taps of this cut and the attenuator of today's
-    ``pseudor``. The next cut needs a divider whose leakage goes to a driven
-    node, and the injector's gain must be checked hot.
+    ``pseudor``. Tying the wells to a driven node instead would not be enough:
+    a small PMOS drain still leaks about 47 fA into its well at fast_hot
+    (``doc/picoamp_units.rst``), against an element current of tenths of a
+    picoamp. The next cut needs no TOhm node in the injector's or the
+    integrator's input, either a divider whose elements carry far more than
+    the junction leakage or a wider linear range in the injector itself, and
+    the injector's gain must be checked hot.
