@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gmid import CORNERS, gate_into, mos_line, operating_point, run_ngspice  # noqa: E402
+from rst import simple_table  # noqa: E402
 
 MODEL = "sg13_lv_nmos"
 OFFSET = 0.2  # source and drain sit this far below and above the gate at VDD/2
@@ -75,14 +76,7 @@ def table(rows):
              f"{row['ids'] * 1e9:.4g}", f"{row['ig'] * 1e12:.3g}", f"{row['igs'] * 1e12:.3g}",
              f"{row['igd'] * 1e12:.3g}", f"{row['igb'] * 1e12:.2g}",
              f"{row['ig'] / row['area'] * 1e15:.3g}") for row in rows]
-    widths = [max(len(line[column]) for line in (header, *body)) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(),
-             rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-              for line in body]
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple_table(header, body)
 
 
 def main(argv=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gmid import CORNERS, MAX_JOBS, mos_line, operating_point, run_ngspice  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from rst import simple_table  # noqa: E402
 
 HV_NMOS = "sg13_hv_nmos"
 HV_PMOS = "sg13_hv_pmos"
@@ -150,37 +151,27 @@ def measure(corner_name):
     return figures(run_ngspice(deck(corner_name), "picoamp.raw")[-1], corner_name)
 
 
-def rst_table(header, body):
-    widths = [max(len(line[column]) for line in (header, *body)) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def row(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, row(header), rule, *map(row, body), rule])
-
-
 def tables(results):
     corners = list(results)
-    mirrors = rst_table(
+    mirrors = simple_table(
         ("corner", *(f"{name} (pA)" for name, _, _ in MIRRORS),
          *(f"{name} ratio" for name, _, _ in MIRRORS)),
         [(corner, *(f"{results[corner][name] * 1e12:.4g}" for name, _, _ in MIRRORS),
           *(f"{results[corner][name + '_ratio']:.4f}" for name, _, _ in MIRRORS))
          for corner in corners])
-    off = rst_table(
+    off = simple_table(
         ("device", "W/L (um)", *(f"{corner} (pA)" for corner in corners)),
         [(model, f"{width:g}/{length:g}",
           *(f"{results[corner]['off_' + name] * 1e12:.3g}" for corner in corners))
          for name, model, width, length in OFF])
-    junction = rst_table(
+    junction = simple_table(
         ("corner", "nmos drain (fA)", "nmos junction (fA)", "pmos drain (fA)",
          "pmos junction (fA)"),
         [(corner, *(f"{results[corner][name] * 1e15:.3g}"
                     for name in ("junction_nmos", "junction_nmos_ijd", "junction_pmos",
                                  "junction_pmos_ijd")))
          for corner in corners])
-    diodes = rst_table(
+    diodes = simple_table(
         ("corner", *(f"VGS {width:g}/{length:g} (mV)" for _, width, length in DIODES)),
         [(corner, *(f"{results[corner]['vgs_' + name] * 1e3:.1f}" for name, _, _ in DIODES))
          for corner in corners])

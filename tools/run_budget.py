@@ -5,6 +5,8 @@ import collections
 import pathlib
 import sys
 
+from rst import simple_table
+
 
 def run_seconds(folder):
     """Wall time of one ngspice run: from its deck being written to its last file."""
@@ -50,14 +52,7 @@ def main():
     every = [seconds for bench_runs in runs.values() for seconds in bench_runs]
     rows.append(("all", str(len(every)), f"{sum(every) / 60:.1f}", "", ""))
 
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip())
-    print(rule)
-    for row in rows[1:]:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-    print(rule)
+    print(simple_table(rows[0], rows[1:]))
 
 
 if __name__ == "__main__":
