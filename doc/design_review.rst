@@ -240,7 +240,8 @@ cases above and is covered by the same benches.
 
 * Folded FVF (DR-5).
 * Current sources in strong inversion from two local reference diodes, and
-  about 490 nA in each input branch at tt, for flicker noise
+  about 490 nA in each input branch at tt (493 nA in the ``.op`` of the schematic
+  named in ``doc/gate_leakage.rst``), for flicker noise
   (``doc/failures/current_source_flicker.rst``).
 * The local CMFB uses eight replica-biased MR elements per side, keepers, and
   0.1 pF across each MR string (``doc/failures/local_cmfb_latch.rst``,
