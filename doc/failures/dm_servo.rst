@@ -238,3 +238,87 @@ integrator pair and the injector at slow_cold and fast_hot together.
     integrator's input, either a divider whose elements carry far more than
     the junction leakage or a wider linear range in the injector itself, and
     the injector's gain must be checked hot.
+
+15. A third build followed the laws with other means, in a scratch netlist
+    (``/tmp/pg3/dmservo.spice`` on this machine, not in the project). Its
+    constants come from one ``vbp`` unit (50 nA) by decade counts of one
+    thick-oxide unit, with no W/L step. The low-pass reads the outputs directly
+    and cannot wind up, because its feedback tail is twice its input tail; it
+    drives C_p = 0.2 pF per side. The integrator reads a quarter of the output
+    DM from a sixteen-element divider, with a 0.5 pA tail and symmetric mirrors,
+    so ``y`` can sit anywhere from about 0.1 V to VDD - 0.1 V on its 40 pF.
+    The injector is a pair of 16:1 doublets with 0.31 pA tails, whose reference
+    ``yr`` is a replica of its units at one tail's current. Fast settle raises
+    every tail on one line exactly 1000 times and drives ``y`` from a 2.5 nA
+    integrator of the output DM through a follower.
+
+    Run alone (scratch decks of the block with its ports held by sources, kit
+    models, 0.4 to 1.5 s transients from a 20 ms operating point):
+
+    ==========  =========  ==============  ============  ==============  ======  ============
+    corner      K (pS)     range (pA)      Gm (pS)       offset (mV)     a_l     w_l (1/s)
+    ==========  =========  ==============  ============  ==============  ======  ============
+    tt          2.1        +0.64 / -0.64   1.7           +3              0.57    0.65
+    slow_cold   2.6        +0.61 / -0.61   1.9           0               0.60    0.65
+    slow_hot    2.8        +1.16 / -0.94   1.6           +23             0.50    0.61
+    fast_hot    2.9        +1.18 / -0.89   2.0           +9              0.40    0.60
+    ==========  =========  ==============  ============  ==============  ======  ============
+
+    K and the range are the DM injection against ``y - yr`` (range at
+    -0.3 and +0.3 V; above the 0.64 pA of the tails the hot corners add the
+    drain junctions of the pair). Gm is the integrator's current into ``y`` per
+    volt of output DM, and the offset is the output DM at which that current
+    is zero. The low-pass figures are from a 10 mV step read 3 s after it and
+    its 63 % point, so a_l is low by up to 15 % and w_l high by up to 30 %.
+    The design values were K = 2.1 pS, Gm = 1.8 pS,
+    a_l = 1 and w_l = 0.31 /s. The injector and integrator cases ran with
+    ngspice's default current tolerance of 1 pA and a 1 POhm shunt from every
+    node to ground (``rshunt``), which they needed to converge, so their
+    femtoamp figures, the offsets above all, are uncertain. The low-pass cases
+    ran with a tolerance of 10 aA. At slow_hot the two PMOS mirror outputs of
+    the integrator carried 317 and 324 fA with 0.45 and 0.83 V across them,
+    about a fifth of the offset current. These runs predate the replica's
+    follower and the fast-settle changes below.
+
+    The whole preamplifier was then run at tt, matched, in a scratch copy of
+    the tree (``pseudor`` with this block in place of its DM servo, an
+    ``fsettle`` port through ``pitgain``, the OTA and bias on their schematics,
+    the old CM servo, and a behavioural stand-in for the nanoamp window path).
+    Each run is a transient of 0.3 to 0.6 s from the 20 ms operating point with
+    ``fsettle`` high.
+
+    * The replica diode alone drove ``yr``'s 34 gates. The operating point left
+      ``yr`` at 1.16 V against about 0.44 V, and its 0.31 pA took 0.5 s to pull
+      it down. The injection moved with it and the output DM railed 50 ms after
+      release. Fix: the replica drives only its own drain, and a 2.5 nA follower
+      drives the injector's gates.
+    * On release the fast line's pull-down and its pass gate overlapped on the
+      soft edge and pulled ``rn1``, the master line, down. The tail lines took
+      10 ms to recover, and ``yr`` moved by 0.1 V with them, which kicked the
+      output DM by 80 mV. Fix: the fast line has its own ``vbp`` unit and diode,
+      and the tail-line switch its own copy of ``rn5``.
+    * The follower and its sink let go of ``y`` at different points of the
+      release edge and moved it by 95 mV. Fix: one series switch joins the fast
+      stage to ``y``.
+    * With these fixes the release itself moved ``y`` by 3 mV and the output DM
+      by less than 5 mV. After 100 ms of fast settle the output DM still ran
+      from 0.9 mV to -253 mV in the 0.19 s after release, because ``y`` was
+      still moving when ``fsettle`` fell. After 400 ms it went from 0.6 mV,
+      20 ms after release, to 20.8 mV 0.16 s later.
+    * In 20 ms the fast loop did not settle. ``y`` approached its final value
+      with a time constant near 12 ms, against about 2 ms from the block rates,
+      and the output DM railed after release in every 20 ms run. Why the loop is
+      slower than its blocks was not settled.
+    * One run ended its 20 ms with 54 mV between the summing nodes, a charge
+      that the 0.6 pA injector cannot return in 20 ms. The window path of the
+      first phase is needed for that.
+    * The output divider's elements run in weak inversion. At -241 mV of output
+      DM the integrator's taps were 16 mV apart instead of 60.
+
+    A tool that would run these block cases at every corner from the project
+    was written and dropped: with the replica's follower in place, some held
+    cases crawl at 50 us steps and did not finish in 5 minutes. Not adopted:
+    ``pitgain`` keeps ``pseudor``'s second build, so every row figure is that
+    of the previous CI run. The third build still needs a fast loop that
+    settles in 20 ms, the window path, the CM servo's current-source injectors,
+    and runs under mismatch at every corner.
