@@ -253,7 +253,7 @@ integrator pair and the injector at slow_cold and fast_hot together.
     integrator of the output DM through a follower.
 
     Run alone (scratch decks of the block with its ports held by sources, kit
-    models, 0.4 to 1.5 s transients from a 20 ms operating point):
+    models, 1 to 4 s transients from a 20 ms operating point):
 
     ==========  =========  ==============  ============  ==============  ======  ============
     corner      K (pS)     range (pA)      Gm (pS)       offset (mV)     a_l     w_l (1/s)
@@ -288,8 +288,8 @@ integrator pair and the injector at slow_cold and fast_hot together.
     ``fsettle`` high.
 
     * The replica diode alone drove ``yr``'s 34 gates. The operating point left
-      ``yr`` at 1.16 V against about 0.44 V, and its 0.31 pA took 0.5 s to pull
-      it down. The injection moved with it and the output DM railed 50 ms after
+      ``yr`` at 1.16 V against about 0.44 V, and its 0.31 pA took about 0.4 s
+      to pull it down. The injection moved with it and the output DM railed 50 ms after
       release. Fix: the replica drives only its own drain, and a 2.5 nA follower
       drives the injector's gates.
     * On release the fast line's pull-down and its pass gate overlapped on the
@@ -307,8 +307,8 @@ integrator pair and the injector at slow_cold and fast_hot together.
       20 ms after release, to 20.8 mV 0.16 s later.
     * In 20 ms the fast loop did not settle. ``y`` approached its final value
       with a time constant near 12 ms, against about 2 ms from the block rates,
-      and the output DM railed after release in every 20 ms run. Why the loop is
-      slower than its blocks was not settled.
+      and in each of the four 20 ms runs the output DM ran towards a rail after
+      release. Why the loop is slower than its blocks was not settled.
     * One run ended its 20 ms with 54 mV between the summing nodes, a charge
       that the 0.6 pA injector cannot return in 20 ms. The window path of the
       first phase is needed for that.
