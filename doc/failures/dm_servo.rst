@@ -307,8 +307,9 @@ integrator pair and the injector at slow_cold and fast_hot together.
       20 ms after release, to 20.8 mV 0.16 s later.
     * In 20 ms the fast loop did not settle. ``y`` approached its final value
       with a time constant near 12 ms, against about 2 ms from the block rates,
-      and in each of the four 20 ms runs the output DM ran towards a rail after
-      release. Why the loop is slower than its blocks was not settled.
+      and in each of the six 20 ms runs the output DM sat at a rail at release
+      or ran towards one after it. Why the loop is slower than its blocks was
+      not settled.
     * One run ended its 20 ms with 54 mV between the summing nodes, a charge
       that the 0.6 pA injector cannot return in 20 ms. The window path of the
       first phase is needed for that.
