@@ -316,6 +316,35 @@ integrator pair and the injector at slow_cold and fast_hot together.
     * The output divider's elements run in weak inversion. At -241 mV of output
       DM the integrator's taps were 16 mV apart instead of 60.
 
+    The window path of the first phase was then drawn as a block of its own, in
+    scratch (``/tmp/pgwin/window.spice`` with its bench ``bench_win.py`` on this
+    machine, not in the project), and not yet joined to the servo. It compares
+    each output with 0.4 VDD from a diode string on ``fsettle``, subtracts half
+    of each pair's tail as a count of the tail's own unit, and steers the excess
+    into the summing nodes through switches that open 40 to 55 mV inside the
+    edge. One run of its bench, every corner matched, summing nodes held at
+    VDD/2:
+
+    ==========  ==========  ===================  ======================  ================
+    corner      edge (V)    current beyond (nA)  inside the window (fA)  fsettle low (fA)
+    ==========  ==========  ===================  ======================  ================
+    tt          0.259       0.82 to 1.25         0.000 DM, 0.10 CM       0.10 per node
+    slow_cold   0.236       0.87 to 1.19         0.000 DM, 0.01 CM       0.12 per node
+    slow_hot    0.239       0.71 to 1.25         0.000 DM, 1.07 CM       1.07 per node
+    fast_hot    0.279       0.72 to 1.30         0.000 DM, 1.20 CM       1.20 per node
+    ==========  ==========  ===================  ======================  ================
+
+    The current beyond is read 0.1 V past the edge and at the rail, and the
+    inside figures over the whole window less 0.1 V. The DM current inside
+    reads zero because the matched block is symmetric; its CM current is the
+    leakage of the switch drains. On a behavioural plant (an ideal OTA, Cf and
+    C_T) the output DM came from 1.0 V, or from a rail with 1 pC per side, into
+    the window within 1 ms and stayed about 50 mV inside the edge without a
+    limit cycle, at tt and fast_hot. The bench's own runs under mismatch (8
+    samples at tt) put the edges at 0.218 to 0.268 V and left a CM current of
+    0.12 to 0.84 nA while the path is active; they were not rerun for this
+    note.
+
     A tool that would run these block cases at every corner from the project
     was written and dropped: with the replica's follower in place, some held
     cases crawl at 50 us steps and did not finish in 5 minutes. Not adopted:
