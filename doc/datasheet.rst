@@ -459,7 +459,7 @@ reason in the notes below the table.
      - met
      - OTA and bias extracted, rest schematic
    * - ``startup_cm``
-     - after start-up with the electrodes at 0 V, an electrode CM step to VDD/2 kicks the summing nodes up by about 0.6 V: time until the output CM stays within 20 mV of VDD/2 and the tone within 1 dB, as the startup row
+     - 20 ms after power-up with the electrodes at 0 V, an electrode CM step to VDD/2 kicks the summing nodes up by about 0.6 V: time until the output CM stays within 20 mV of VDD/2 and the tone within 1 dB, as the startup row
      - at most 100
      - 0.0
      - 0.025
@@ -588,6 +588,18 @@ reason in the notes below the table.
 The stretch rows gate nothing. Rows marked open are listed in
 ``signoff/pending`` and the note under the table gives the reason; the
 failure notes in ``doc/failures/`` hold the attempts.
+
+The ``startup_cm`` row steps the electrode CM 20 ms after power-up. The
+summing nodes are then still near 0 V, so the step itself lifts them to about
+VDD/2. After a longer time at 0 V the recovery at slow_cold is much slower,
+and it was seen failing the 100 ms limit. In a scratch transient at slow_cold
+and 60 dB (OTA and bias extracted, rest schematic, circuits of commit 480a97c,
+the ``startup_cm`` fixture with the step moved to 1.5 s), the outputs sat at
+the upper rail for the whole 1.5 s and the step took the summing nodes from
+0.26 V to 0.78 V. The 60 dB tone was still 0.78 dB low in the 5-cycle window
+that ended 0.325 s after the step. The common-mode servo's injector stacks
+carry picoamps at -20 C, not nanoamps, so displaced summing nodes take
+seconds to return there.
 
 Noise
 -----
@@ -776,7 +788,13 @@ What was not done
 * The ``cmrr`` row linearises the 20 ms state, not a settled one, because a
   settled transient of a mismatched part costs about five core-minutes and
   still wanders at 10 s. The settle rows run at tt only, to keep the CI run
-  near its time aim (``signoff/pending``).
+  near its time aim (``signoff/pending``). They are missed at slow_cold as
+  well as unmeasured. ``signoff sim`` of ``settle`` with three fixed-seed
+  samples there gave an output DM of -73.8 to +20.0 mV and a summing-node CM
+  145 to 168 mV under VDD/2. In the ``startup`` bench run for 0.6 s with the
+  same three samples, two ended with the output DM at -0.89 and -1.00 V
+  (``outp`` on its rail) and the 60 dB tone 7.3 and 29.8 dB low. Both runs
+  used the circuits of commit 480a97c, OTA and bias extracted, rest schematic.
 * ``capin``, ``pseudor`` and ``cmfb`` are not drawn. They are simulated on
   their schematics with estimated wire loads, and their areas below are
   estimates.

@@ -36,7 +36,7 @@ Review of the plan
    * - DR-3
      - The summing nodes start near 0 V and a pseudo-resistor needs seconds to charge them, so start-up fails.
      - breaks a locked row
-     - The servo's injector stacks conduct nanoamps while the CM is far off, in either direction.
+     - The servo's injector stacks conduct nanoamps while the CM is far off, in either direction. This does not hold at slow_cold, where they carry picoamps (``doc/summing_node.rst``).
      - ``startup`` at every corner: met, 1 to 3 ms.
    * - DR-4
      - GBW set by the unloaded FVF Gm would be 29 to 48 MHz and pm40 would fall to about 42 deg.

@@ -65,7 +65,11 @@ Common-mode leakage servo
 * ``ctl`` feeds each summing node through four anti-parallel pairs of
   diode-connected ``sg13_lv_pmos w=2u l=64u``, each device in its own well.
   At power-up or after an electrode CM step ``ctl`` swings to a rail and the
-  stacks conduct nanoamps, which charges C_T in milliseconds (DR-3).
+  stacks conduct nanoamps, which charges C_T in milliseconds (DR-3). This does
+  not hold at slow_cold. With 0.94 V across it (``ctl`` at 1.08 V, the summing
+  node at 0.14 V) one stack passes 4.1 pA at slow_cold, against 138 pA at tt
+  and 2.3 nA at fast_hot (scratch ``.op`` of one stack on the kit's models), so
+  displaced summing nodes take seconds to return at slow_cold.
 * At tt the servo runs with ``ctl`` near 0.97 V and the summing-node CM about
   19 mV under VDD/2 (scratch transient of the whole preamplifier at commit
   d444cda, netlists not recorded), so its DC error is set by its low gain.
