@@ -19,8 +19,14 @@ rref vdd ibias 1g
 cref vdd ibias 1p
 vg0 g0drive 0 {g0v*vdd}
 vg1 g1drive 0 {g1v*vdd}
-rg0 g0drive g0 1k
-rg1 g1drive g1 1k
+rg0 g0ramp g0 1k
+rg1 g1ramp g1 1k
+
+* A bench that sets pinramp lets the gain pins rise with the supply. The ramp is a
+* source of its own, so that alter on vg0 and vg1 still sets the gain code.
+.param pinramp=0
+vr0 g0ramp g0drive dc 0 pwl(0 {-g0v*vdd*pinramp} 1m 0)
+vr1 g1ramp g1drive dc 0 pwl(0 {-g1v*vdd*pinramp} 1m 0)
 
 * ADC SAMPLING LOAD
 cloadp outp 0 5p

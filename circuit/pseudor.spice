@@ -198,10 +198,13 @@ XMNF sf sf vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMNO ctl sf vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * INJECTOR STACKS
-* Four anti-parallel diode pairs per side, each device in its own well tied to its source,
-* so both directions conduct alike. At the settled point ctl sits 0.17 V above the summing
-* nodes at slow_cold and 0.02 V below them at the hot corners, where the wells leak most. With the summing nodes at 0 V or kicked to 1.2 V, ctl swings to a
-* rail and the stacks conduct nanoamps either way, which charges C_T in milliseconds (DR-3).
+* Four anti-parallel diode pairs per side, each device in its own well tied to its
+* source, so both directions conduct alike. At the settled point ctl sits 0.02 V below
+* the summing nodes at the hot corners, where the wells leak most, and at vdd at
+* slow_cold, where the low window clamp supplies the rest of the gate current. With the
+* summing nodes at 0 V or kicked to 1.2 V, ctl swings to a rail and the stacks conduct
+* nanoamps either way at tt and the hot corners, but only picoamps at slow_cold, where
+* the window clamps below take over.
 * Long and narrow: a small W/L keeps the zero-bias conductance and its 4kTG noise low at
 * fast_hot, and a large area keeps the two sides matched, since their mismatch turns the
 * servo's answer to an input CM into a DM current.
@@ -222,4 +225,29 @@ XJN3F jn3 jn3 jn2 jn2 sg13_lv_pmos w=2u l=64u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XJN3R jn2 jn2 jn3 jn3 sg13_lv_pmos w=2u l=64u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XJN4F sumn sumn jn3 jn3 sg13_lv_pmos w=2u l=64u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XJN4R jn3 jn3 sumn sumn sg13_lv_pmos w=2u l=64u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WINDOW CLAMPS
+* The stacks carry picoamps at slow_cold, so on their own they cannot charge C_T
+* from 0 V at power-up, and once the outputs rail the input gates draw more than
+* they supply. Two exponential clamps per side take over outside a window around
+* VDD/2 and pass femtoamps inside it (under 20 fA at VDD/2 at every corner). Each
+* edge comes from a replica, not from a threshold alone.
+
+* low edge, a thick-oxide follower from vdd
+* ve is a long thin-oxide diode at a quarter vbp unit: 0.37 V at slow_cold, where the
+* followers pass 2 pA at 0.15 V under VDD/2 and a nanoamp at 0.3 V under it.
+XKF vgc vbp vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; quarter vbp unit
+XKR vgc vgc ve vss sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u    ; wide, for headroom at 1.08 V
+XKE ve ve vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKP vdd vgc sump vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKN vdd vgc sumn vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* high edge, a thick-oxide diode from each summing node into vsh
+* veh sits one PMOS diode under vdd (0.71 V at slow_cold). The clamps' total current
+* can never pass the replica's sink.
+XHF veh veh vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XHR veh veh vsh vss sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u
+XHS vsh vbn vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; eighth vbn unit
+XHP sump sump vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHN sumn sumn vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends

@@ -590,16 +590,22 @@ The stretch rows gate nothing. Rows marked open are listed in
 failure notes in ``doc/failures/`` hold the attempts.
 
 The ``startup_cm`` row steps the electrode CM 20 ms after power-up. The
-summing nodes are then still near 0 V, so the step itself lifts them to about
-VDD/2. After a longer time at 0 V the recovery at slow_cold is much slower,
-and it was seen failing the 100 ms limit. In a scratch transient at slow_cold
-and 60 dB (OTA and bias extracted, rest schematic, circuits of commit 480a97c,
-the ``startup_cm`` fixture with the step moved to 1.5 s), the outputs sat at
-the upper rail for the whole 1.5 s and the step took the summing nodes from
-0.26 V to 0.78 V. The 60 dB tone was still 0.78 dB low in the 5-cycle window
-that ended 0.325 s after the step. The common-mode servo's injector stacks
-carry picoamps at -20 C, not nanoamps, so displaced summing nodes take
-seconds to return there.
+window clamps of ``pseudor`` hold the summing nodes near their rest point
+while the electrodes sit at 0 V, so a longer wait changes the step little. In
+a scratch transient at slow_cold and 60 dB (OTA and bias extracted, rest
+schematic, the ``startup_cm`` fixture with the step moved to 1.5 s) the
+summing nodes rested at 0.41 V, the step took them to 0.89 V and the high
+clamp brought them back to 0.74 V within 50 ms. The 60 dB tone was 0.66 dB low
+in the five-period window that began at the step and within 0.2 dB from 50 ms
+after it.
+
+The ``startup`` row ramps the supply with the electrodes applied at the same
+moment, so Ca lifts the summing nodes to about VDD/2. The ``startup_dc`` and
+``startup_dc_pins`` rows start a part whose electrodes were applied long
+before its supply, with the gain pins held high or rising with the supply.
+No kick lifts the summing nodes then, and at slow_cold only the low window
+clamp can. Both rows run at slow_cold alone, where each 0.4 s run at femtoamp
+charge tolerance takes about 15 minutes.
 
 Noise
 -----
@@ -761,7 +767,9 @@ through MOS resistors and Miller compensation) and changes the following.
   railed within a second (M-1, schematic runs). ``pseudor`` therefore holds a common-mode
   leakage servo and a differential servo with integral action built from
   thick-oxide ``sg13_hv`` devices, whose gates draw no tunnelling current
-  (``doc/summing_node.rst``).
+  (``doc/summing_node.rst``). Window clamps hold the summing nodes near VDD/2
+  where the stacks of the common-mode servo carry only picoamps, at slow_cold
+  (``doc/failures/cm_startup_cold.rst``).
 
 What was not done
 -----------------

@@ -154,8 +154,9 @@ as the behavioural deck ``model/servo_loop.cir`` (figures of the model,
 ``make servo-loop CORNER=all``, ``doc/summing_node.rst``) and as four
 transistor attempts in a scratch copy, not adopted
 (``doc/failures/dm_servo.rst``, attempts 11 to 14). ``pseudor`` is still the
-second build, so every row figure below is from the CI run of commit f200b15, on
-the schematic of ``pseudor`` with the extracted ``ota`` and ``bias``.
+second build, with window clamps added (T-3). Every row figure up to T-2 is
+from the CI run of commit f200b15, and T-3 is from ``signoff sim`` runs. All are on the schematic of ``pseudor`` with the
+extracted ``ota`` and ``bias``.
 
 .. list-table::
    :header-rows: 1
@@ -231,11 +232,16 @@ the schematic of ``pseudor`` with the extracted ``ota`` and ``bias``.
      - breaks the plan's own rows (fast settle, gain-code switching)
      - Switched tails mirror a diode of their own that is fed through a switch and pulled to vss, with long units. Picoamp mirror nodes carry small gates.
      - One-device runs, ``make picoamp`` (``doc/picoamp_units.rst``). Transistor attempts 12 and 13 in ``doc/failures/dm_servo.rst``.
+   * - T-3
+     - With the electrodes applied before the supply the summing nodes start near 0 V, and at slow_cold the outputs latch at VDD.
+     - breaks a locked row (``startup``)
+     - Window clamps (``doc/failures/cm_startup_cold.rst``).
+     - ``startup_dc``: 30 ms at slow_cold; ``startup_dc_pins``: 375 ms there, listed (``signoff sim``).
 
 Changes to the architecture
 ---------------------------
 
-The design departs from the plan in four places. Each was checked against the
+The design departs from the plan in five places. Each was checked against the
 cases above and is covered by the same benches.
 
 * Folded FVF (DR-5).
@@ -248,3 +254,5 @@ cases above and is covered by the same benches.
   ``doc/failures/output_cm_loop.rst``).
 * Every bench settles its operating point by a transient of 20 ms
   (``doc/failures/dc_convergence.rst``).
+* ``pseudor`` holds window clamps on the summing nodes outside a window around
+  VDD/2 (T-3).

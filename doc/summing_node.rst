@@ -64,15 +64,52 @@ Common-mode leakage servo
   short, so the amplifier's gain, and with it the servo's loop gain, is low.
 * ``ctl`` feeds each summing node through four anti-parallel pairs of
   diode-connected ``sg13_lv_pmos w=2u l=64u``, each device in its own well.
-  At power-up or after an electrode CM step ``ctl`` swings to a rail and the
-  stacks conduct nanoamps, which charges C_T in milliseconds (DR-3). This does
-  not hold at slow_cold. With 0.94 V across it (``ctl`` at 1.08 V, the summing
-  node at 0.14 V) one stack passes 4.1 pA at slow_cold, against 138 pA at tt
-  and 2.3 nA at fast_hot (scratch ``.op`` of one stack on the kit's models), so
-  displaced summing nodes take seconds to return at slow_cold.
+  At power-up or after an electrode CM step ``ctl`` swings to a rail, and the
+  stacks conduct nanoamps at tt and the hot corners but only picoamps at
+  slow_cold. With 0.94 V across it (``ctl`` at 1.08 V, the summing node at
+  0.14 V) one stack passes 4.1 pA at slow_cold, against 138 pA at tt and
+  2.3 nA at fast_hot (scratch ``.op`` of one stack on the kit's models). At
+  slow_cold ``ctl`` rests at VDD, and the low window clamp below supplies the
+  rest of the gate current.
 * At tt the servo runs with ``ctl`` near 0.97 V and the summing-node CM about
   19 mV under VDD/2 (scratch transient of the whole preamplifier at commit
   d444cda, netlists not recorded), so its DC error is set by its low gain.
+
+Window clamps
+-------------
+
+Two clamps per side hold the summing nodes inside a window around VDD/2 where
+the stacks cannot, at power-up with the electrodes applied first, after an
+electrode CM step, and whenever the outputs rail (``doc/failures/cm_startup_cold.rst``).
+Both are exponential in the summing-node voltage and switch nothing, so the
+CM loop stays linear inside the window.
+
+* Low clamp: a thick-oxide follower from ``vdd`` into each node. Its gate
+  ``vgc`` comes from a wide replica that stands on ``ve``, a long thin-oxide
+  diode at a quarter ``vbp`` unit (0.37 V at slow_cold, 0.29 V at tt), so the
+  followers conduct when a node falls towards ``ve``.
+* High clamp: a thick-oxide diode from each node into ``vsh``, the source of a
+  replica whose gate ``veh`` sits one PMOS diode under ``vdd`` (0.71 V at
+  slow_cold, 0.92 V at tt). The clamps' total current is bounded by the
+  replica's sink, an eighth ``vbn`` unit.
+
+Current into one summing node held at VDD/2 + dV, clamps alone, in pA
+(positive into the node; scratch ``.op`` of the clamp devices of ``pseudor``
+with the schematic bias block on the kit's models):
+
+=========  ========  =========  =========  ========  =========  =========  ========
+corner     dV -0.3   dV -0.2    dV -0.15   dV 0      dV +0.15   dV +0.2    dV +0.3
+=========  ========  =========  =========  ========  =========  =========  ========
+tt         4.2       0.089      0.013      -0.00001  -0.019     -0.085     -1.7
+slow_cold  1077      20.4       2.09       -0.016    -3.47      -19.8      -406
+slow_hot   230       9.8        1.95       -0.0035   -0.61      -2.09      -24.5
+fast_hot   0.046     0.0003     -0.0016    -0.0031   -0.0045    -0.0058    -0.022
+=========  ========  =========  =========  ========  =========  =========  ========
+
+At VDD/2 the two clamps of a node pass at most 16 fA together, common to both
+sides, which the CM servo absorbs. At slow_cold the summing-node CM rests where the low
+clamp meets the gate current, about 0.13 V under VDD/2 (scratch transient of
+the whole preamplifier at slow_cold).
 
 Pseudo-resistor stacks
 ----------------------

@@ -32,7 +32,7 @@ gm-enhanced OTA after *An FVF-Based Gm-Enhanced Fully Balanced Preamplifier*
 | `ota` | `circuit/ota.spice` | folded FVF input stage with R_X between the X nodes, local CMFB through MR1/MR2, plain second stage, Miller Cc; drawn in `layout/pitgain_core.py` |
 | `bias` | `circuit/bias.spice` | `vbn`, `vbp`, `vbnc` from the 100 nA reference, `vcm` = VDD/2; drawn in `layout/pitgain_core.py` |
 | `capin` | `circuit/capin.spice` | cap_cmim input array and Cf, gain switches and their inverters |
-| `pseudor` | `circuit/pseudor.spice` | differential DC servo with integral action, common-mode leakage servo of the summing nodes, pseudo-resistor stacks across Cf |
+| `pseudor` | `circuit/pseudor.spice` | differential DC servo with integral action, common-mode leakage servo of the summing nodes, window clamps on the summing nodes, pseudo-resistor stacks across Cf |
 | `cmfb` | `circuit/cmfb.spice` | output CM sense (stacks and cap_cmim) and error amplifier into the second stage |
 | `pitgain` | `circuit/pitgain.spice` | top level with estimated wire loads, ports `inp inn outp outn ibias g0 g1 vdd vss` |
 
