@@ -93,8 +93,8 @@ XCAN outn gin cap_cmim w=11.5u l=11.5u
 * INTEGRATOR
 * Miller integrator, output ctd. A static current error at y moves the settled output DM
 * by that error over the integrator's few picosiemens, so the first stage runs below a
-* picoamp on large devices. At power-up C_i holds ctd at y, the level of the replica yr, which is where
-* the integral pair is balanced, so a matched part starts with no DM injection.
+* picoamp on large devices. At power-up C_i holds ctd at y, the level of the replica yr,
+* which is where the integral pair is balanced.
 XG1T gt pp vdd vdd sg13_hv_pmos w=0.3u l=13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; below a picoamp
 XG1P y gip gt gt sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 32 um^2 for offset
 XG1N y1 gin gt gt sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -147,6 +147,18 @@ XK10B k10m k10m yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XCKT ctd ka cap_cmim w=8.1u l=8.1u    ; 100 fF, above the integral pair's gate
 XCKB ka yr cap_cmim w=24.4u l=24.4u    ; 900 fF
 
+* INTEGRAL REFERENCE
+* kb is ka's twin, driven from yr alone: the same capacitors and two wells on the node.
+* At power-up the pair's tail node rises by about 0.3 V in 30 ms at -20 C and couples
+* some 5 mV into ka through the gate, and the twin takes the same kick, so the pair stays
+* balanced and a matched part starts with no DM injection.
+XKC1A kcm kcm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKC1B kcm kcm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKC2A kdm kdm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKC2B kdm kdm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCKU kb yr cap_cmim w=8.1u l=8.1u    ; as XCKT
+XCKV kb yr cap_cmim w=24.4u l=24.4u    ; as XCKB
+
 * INJECTOR TAILS
 * At 40 dB the feedback capacitance is 9.9 Cf, so every tail grows by the same factor:
 * g0 low adds three units and g1 low adds six, and the proportional tail half as much
@@ -166,12 +178,12 @@ XDI1 it pp ds1 vdd sg13_hv_pmos w=4.2u l=20u ng=1 as=1.43p ad=1.43p ps=9.08u pd=
 
 * PROPORTIONAL AND INTEGRAL PAIRS
 * Both pairs share the output mirrors, which sink from the summing nodes. The proportional
-* pair reads gpp/gpn and the integral pair ka against yr, with separate tails, so the
+* pair reads gpp/gpn and the integral pair ka against kb, with separate tails, so the
 * integral pair running near its range does not take the proportional gain with it.
 XDPA ja gpp pt pt sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDPB jb gpn pt pt sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDIA ja ka it it sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XDIB jb yr it it sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDIB jb kb it it sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDAD ja ja vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDAO sumn ja vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDBD jb jb vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -345,3 +345,11 @@ removed from ``pseudor`` and with the operating points at 10 us steps (5 us in
   every crossing, 91.7 to 99.4 dB.
 * The sweep printed no fault, so the script ended without an error: every row
   was measured at every crossing, and each miss is of a row stated at tt only.
+
+The sweep's shortest benches miss what a long start-up shows. At slow
+transistors with fast passives, -20 C and 1.08 V, a 1 s start-up of a matched
+part drifted to about -0.8 V of output DM (``doc/failures/dm_powerup_kick.rst``).
+That crossing, with ``hbt`` at wcs, is now the corner ``slow_cold_bcs`` of
+``signoff/pitgain.toml``, where every row without a corner list runs in CI,
+with two rows of its own on the 1 s start-up (``startup_cross`` and
+``startup_cross_tone``).

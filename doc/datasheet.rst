@@ -134,9 +134,12 @@ Operating range
      -
      - pF
 
-Every row is judged at four corners that move process, supply, temperature
-and the passives together. The other crossings of these ranges were run once
-on each block's shortest testbench, outside CI (``doc/crossings.rst``).
+Every row without a corner list is judged at five corners. Four move
+process, supply, temperature and the passives together, and the fifth,
+``slow_cold_bcs``, puts fast passives against slow transistors at -20 C and
+1.08 V, where the DM servo's tails are smallest. The other crossings of these
+ranges were run once on each block's shortest testbench, outside CI
+(``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +169,11 @@ on each block's shortest testbench, outside CI (``doc/crossings.rst``).
      - 1.32
      - 85
      - bcs
+   * - slow_cold_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs, bcs, wcs
 
 Gain codes
 ----------
@@ -595,8 +603,8 @@ while the electrodes sit at 0 V, so a longer wait changes the step little. In
 a scratch transient at slow_cold and 60 dB (OTA and bias extracted, rest
 schematic, the ``startup_cm`` fixture with the step moved to 1.5 s) the
 summing nodes rested at 0.41 V, the step took them to 0.89 V and the high
-clamp brought them back to 0.74 V within 50 ms. The 60 dB tone was 0.66 dB low
-in the five-period window that began at the step and within 0.2 dB from 50 ms
+clamp brought them back to 0.74 V within 50 ms. The 60 dB tone was 0.84 dB low
+in the five-period window that began at the step and within 0.4 dB from 50 ms
 after it.
 
 The ``startup`` row ramps the supply with the electrodes applied at the same
@@ -769,7 +777,9 @@ through MOS resistors and Miller compensation) and changes the following.
   thick-oxide ``sg13_hv`` devices, whose gates draw no tunnelling current
   (``doc/summing_node.rst``). Window clamps hold the summing nodes near VDD/2
   where the stacks of the common-mode servo carry only picoamps, at slow_cold
-  (``doc/failures/cm_startup_cold.rst``).
+  (``doc/failures/cm_startup_cold.rst``), and the integral pair's reference
+  gate sits on a twin of its integrating input, so a matched part starts with
+  no DM injection (``doc/failures/dm_powerup_kick.rst``).
 
 What was not done
 -----------------

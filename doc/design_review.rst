@@ -154,8 +154,9 @@ as the behavioural deck ``model/servo_loop.cir`` (figures of the model,
 ``make servo-loop CORNER=all``, ``doc/summing_node.rst``) and as four
 transistor attempts in a scratch copy, not adopted
 (``doc/failures/dm_servo.rst``, attempts 11 to 14). ``pseudor`` is still the
-second build, with window clamps added (T-3). Every row figure up to T-2 is
-from the CI run of commit f200b15, and T-3 is from ``signoff sim`` runs. All are on the schematic of ``pseudor`` with the
+second build, with window clamps and a twin of ``ka`` added (T-3, T-4). Every
+row figure up to T-2 is from the CI run of commit f200b15, and T-3 and T-4 are
+from ``signoff sim`` runs. All are on the schematic of ``pseudor`` with the
 extracted ``ota`` and ``bias``.
 
 .. list-table::
@@ -236,7 +237,12 @@ extracted ``ota`` and ``bias``.
      - With the electrodes applied before the supply the summing nodes start near 0 V, and at slow_cold the outputs latch at VDD.
      - breaks a locked row (``startup``)
      - Window clamps (``doc/failures/cm_startup_cold.rst``).
-     - ``startup_dc``: 30 ms at slow_cold; ``startup_dc_pins``: 375 ms there, listed (``signoff sim``).
+     - ``startup_dc``, ``startup_dc_pins``: 30.2 and 25 ms at slow_cold (``signoff sim``).
+   * - T-4
+     - At slow_cold_bcs the integral pair's tail kicks ``ka`` by 5 mV at power-up, so a matched part's output DM runs to -0.8 V.
+     - breaks a locked row (``function``)
+     - A twin of ``ka`` (``doc/failures/dm_powerup_kick.rst``).
+     - ``startup_cross``, ``startup_cross_tone``: 2.4 ms, -0.20 dB (``signoff sim``).
 
 Changes to the architecture
 ---------------------------
@@ -255,4 +261,5 @@ cases above and is covered by the same benches.
 * Every bench settles its operating point by a transient of 20 ms
   (``doc/failures/dc_convergence.rst``).
 * ``pseudor`` holds window clamps on the summing nodes outside a window around
-  VDD/2 (T-3).
+  VDD/2 (T-3), and the integral pair's reference gate sits on a twin of ``ka``
+  (T-4).

@@ -22,15 +22,16 @@ nodes. Every device whose current matters at that level is thick-oxide
   where the elements' own corner falls below the loop's, at slow_cold.
 * A Miller integrator (a first stage below a picoamp on 32 um^2 devices,
   C_i = 40 pF) reads ``gip``/``gin`` and drives ``ctd``. At power-up C_i holds ``ctd`` at the
-  level of the replica ``yr``, which is the integral pair's balance point, so a
-  matched part starts with no DM injection.
+  level of the replica ``yr``, which is the integral pair's balance point.
 * ``ka`` follows ``ctd`` at 1/10 around ``yr``. The integral pair compares ``ka``
-  with ``yr`` and sets the range, its tail of 0.77 pA at 60 dB and tt (run not
-  recorded). The proportional pair reads ``gpp``/``gpn`` with its own 0.41 pA
-  tail, so the integral pair running near its range does not take the
-  proportional gain with it. Both pairs share
-  the output mirrors that sink from the summing nodes, and matched sources
-  return their common-mode part.
+  with ``kb``, a twin of ``ka`` driven from ``yr`` alone, and sets the range.
+  At power-up the pair's tail node couples the same kick into both gates
+  (``doc/failures/dm_powerup_kick.rst``), so a matched part starts with no DM
+  injection. Its tail is 0.77 pA at 60 dB and tt (run not recorded). The
+  proportional pair reads ``gpp``/``gpn`` with its own 0.41 pA tail, so the
+  integral pair running near its range does not take the proportional gain
+  with it. Both pairs share the output mirrors that sink from the summing
+  nodes, and the common-mode servo returns their common-mode sink.
 * All tails come from one reference, ``pp``, 189 pA at tt and 153 to 242 pA
   over the corners (the extracted bias block with the six reference devices of
   ``pseudor``, scratch runs), in a wide diode taken from half a ``vbn`` unit. At 40 dB the feedback capacitance
@@ -109,7 +110,9 @@ fast_hot   0.046     0.0003     -0.0016    -0.0031   -0.0045    -0.0058    -0.02
 At VDD/2 the two clamps of a node pass at most 16 fA together, common to both
 sides, which the CM servo absorbs. At slow_cold the summing-node CM rests where the low
 clamp meets the gate current, about 0.13 V under VDD/2 (scratch transient of
-the whole preamplifier at slow_cold).
+the whole preamplifier at slow_cold). With the twin of ``ka`` the clamps raise
+the idle supply current at tt from 3.647 to 3.676 uA (``signoff sim`` of
+``supply``, OTA and bias extracted).
 
 Pseudo-resistor stacks
 ----------------------

@@ -37,6 +37,20 @@ def test_budget_sums_runs_per_bench(tmp_path):
     assert next(line for line in lines if line.startswith("all")).split() == ["all", "3", "3.5"]
 
 
+def test_budget_keeps_other_corners_out_of_the_slow_cold_column(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "startup", "slow_cold", 1000, 1040)
+    make_run(spec, "startup", "slow_cold_bcs", 1000, 1300)
+    make_run(spec, "leak", "slow_cold_bcs", 1000, 1600)
+    result = run(spec)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    startup = next(line for line in lines if line.startswith("startup"))
+    assert startup.split() == ["startup", "2", "5.7", "300", "40"]
+    leak = next(line for line in lines if line.startswith("leak"))
+    assert leak.split() == ["leak", "1", "10.0", "600", "none"]
+
+
 def test_budget_fails_without_runs(tmp_path):
     (tmp_path / "spec").mkdir()
     result = run(tmp_path / "spec")

@@ -30,7 +30,7 @@ def budget(spec):
         if seconds is None:
             continue
         runs[folder.parent.name].append(seconds)
-        if folder.name.startswith("slow_cold"):
+        if folder.name == "slow_cold" or folder.name.startswith("slow_cold_sample_"):
             slow_cold[folder.parent.name].append(seconds)
     return runs, slow_cold
 

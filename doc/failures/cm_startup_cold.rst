@@ -46,19 +46,21 @@ slow_cold, OTA and bias extracted, rest schematic:
    to 4/4 um, which leaves at most 16 fA at VDD/2 on either side at any corner.
 
 Fix: the window clamps of attempt 3 with the weaker sizes, now in ``pseudor``
-(``doc/summing_node.rst``). ``signoff sim`` of ``startup_dc`` (OTA and bias
-extracted, rest schematic, the high clamp still at its first width): 30 ms at
-slow_cold and 7.6 ms at slow_hot. With the
-gain pins rising with the supply (``startup_dc_pins``) it took 7.5 ms at
-slow_hot but 375 ms at slow_cold, where the output DM railed after a kick of
-the DM servo at power-up. That row is listed in ``signoff/pending``.
+(``doc/summing_node.rst``). ``signoff sim`` of ``startup_dc`` on the circuits
+that also carry the twin of ``doc/failures/dm_powerup_kick.rst`` (OTA and bias
+extracted, rest schematic, the high clamp still at its first width): 13.7 ms
+at tt, 30.2 ms at slow_cold, 7.6 ms at slow_hot, 4.4 ms at fast_hot and
+25.2 ms at slow_cold_bcs. With the gain pins
+rising with the supply (``startup_dc_pins``) it took 25 ms at slow_cold. With
+the clamps alone that case had taken 375 ms, because the DM servo was kicked
+at power-up and the output DM railed.
 
 The clamps also hold the summing nodes while the electrodes sit at 0 V. In a
 scratch transient at slow_cold with the ``startup_cm`` step moved to 1.5 s,
 the circuits of commit 480a97c kept both outputs at the upper rail for the
 whole 1.5 s, and the tone was still 0.78 dB low 0.3 s after the step. With
-the clamps the tone was within 0.2 dB from 50 ms after it.
+the clamps the tone was within 0.4 dB from 50 ms after it.
 
 The rows ``startup_dc`` and ``startup_dc_pins`` judge both starts at
 slow_cold in CI. Each 0.4 s run takes 15 to 19 minutes there, and more than
-30 minutes at tt and fast_hot, where the run of ``signoff sim`` timed out.
+30 minutes at tt and fast_hot.

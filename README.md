@@ -101,8 +101,10 @@ passed. The whole `.ci/run` took 33 minutes on 8 cores, and
 | fast_step_ripple | met | 0.04778 mV (at most 1) at slow_cold; 4 values from 0.00127 to 0.04778 |
 | model_fhp60 | met | 0.551638 Hz (at most 1) at tt |
 
-The corners are tt, slow_cold, slow_hot and fast_hot of the limits file. The
-crossings of the ranges are in `doc/crossings.rst`.
+The corners are tt, slow_cold, slow_hot and fast_hot of the limits file, and
+`slow_cold_bcs` of `signoff/pitgain.toml` (slow transistors with fast passives
+at -20 C and 1.08 V). The other crossings of the ranges are in
+`doc/crossings.rst`.
 
 ![closed-loop gain at tt](doc/gain_tt.png)
 
