@@ -613,7 +613,7 @@ moment, so Ca lifts the summing nodes to about VDD/2. The ``startup_dc`` and
 before its supply, with the gain pins held high or rising with the supply.
 No kick lifts the summing nodes then, and at slow_cold only the low window
 clamp can. Both rows run at slow_cold alone, where each 0.4 s run at femtoamp
-charge tolerance takes about 15 minutes.
+charge tolerance takes 15 to 20 minutes.
 
 Noise
 -----

@@ -75,27 +75,27 @@ Second review of the plan
      - A difference between the two sides' gate leakage flows through the stacks, which saturate near a femtoamp, so a real part drifts to a rail, while every row uses matched devices.
      - breaks the function on real parts
      - The DM servo of the DC-servo review below (M-1).
-     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: leak_vod missed at three corners (730 mV at slow_cold after 3 s), leak_tone met (-0.19 dB worst), in the ``signoff sim`` run of the tree of commit 96f9e03 with the OTA and bias extracted; listed
+     - Own rows ``leak_vod`` and ``leak_tone``, with a 0.3 pA bench current from ``sump`` standing for the leakage mismatch that the kit's cards do not draw: leak_vod missed at every corner (-683 mV at fast_hot and 425 mV at slow_cold after 3 s), leak_tone met (-0.28 dB worst), in the CI run of commit a7f2c9d; listed
    * - R2-2
      - After power-up a mismatched part holds a DM charge on C_T that only the stacks can remove, for seconds.
      - breaks a locked row on real parts
      - The DM servo (M-1, R3-3).
-     - Own rows ``startup_mm`` and ``startup_cm_mm``: missed, up to 150 ms (4 of 10 and 7 of 10 samples at tt past 100 ms, same ``signoff sim`` run of 96f9e03); listed
+     - Own rows ``startup_mm`` and ``startup_cm_mm``: missed, up to 149 ms (6 of 10 and 4 of 10 samples at tt past 100 ms, CI run of a7f2c9d); listed
    * - R2-3
      - A fixed sink recovers a high summing-node CM in seconds after the electrode CM rises.
      - breaks a locked row
      - The servo output swings to either rail and the injectors conduct alike both ways (``doc/failures/servo_sink.rst``).
-     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 25 ms at slow_hot (local run of 5b3cd77). The kick leaves a DM offset near 0.2 V at tt (``signoff sim`` of the bench on the schematic before the DC servo, commit 960cbb3) that decays with the high-pass time constant; no row limits it yet.
+     - Own row ``startup_cm``: electrodes at 0 V through start-up, then a CM step to VDD/2: met, at most 37.5 ms at slow_hot (CI run of a7f2c9d). The kick leaves a DM offset near 0.2 V at tt (``signoff sim`` of the bench on the schematic before the DC servo, commit 960cbb3) that decays with the high-pass time constant; no row limits it yet.
    * - R2-4
      - Minimum-size servo sense gates have about 20 mV of offset, which moves the OTA input CM out of a thin headroom margin.
      - breaks a locked row
      - Sense gates are 8/8 um (about 1 mV sigma, run not recorded) since the servo supplies their leakage.
-     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -46.9 mV (3 of 10 samples, local run of 5b3cd77); listed
+     - ``headroom`` at every corner. Own row ``settle_vsum_cm`` holds the summing-node CM of every mismatched sample within 20 mV of VDD/2, inside the smallest margin: missed at tt, -50.1 mV (7 of 10 samples, CI run of a7f2c9d); listed
    * - R2-5
      - The FVF inner loops and the servo loop have no margin figure, and an oscillating OTA can still show normal AC results.
      - breaks a stated requirement
      - Probe benches that break each loop inside its cell (``tools/inner_loop.py``).
-     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: met, fvf 75 and 77 deg worst, servo_dm 69.2 deg at slow_cold, servo_cm 104 deg at slow_hot. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): met, overshoot 12.8 % at fast_hot and ripple 48 uV at slow_cold (local run of 5b3cd77)
+     - Own rows ``fvf_pm``, ``fvf_cm_pm``, ``servo_dm_pm`` and ``servo_cm_pm`` at every corner: met, fvf 75 and 77 deg worst, servo_dm 67.7 deg at slow_cold_bcs, servo_cm 105 deg at slow_hot. Own rows ``fast_step_overshoot`` and ``fast_step_ripple`` (1 mV step with a 1 ns edge at 40 dB, steps of at most 5 ns for 200 us): met, overshoot 12.8 % at fast_hot and ripple 3.2 uV at tt (CI run of a7f2c9d)
 
 Review of the DC servo
 ----------------------
@@ -103,9 +103,8 @@ Review of the DC servo
 The first build met every row on matched parts and failed on mismatched ones.
 The summing-node DC was redesigned (``doc/summing_node.rst``), and each case of
 that review has a row or a run. Results are figures of the schematic of
-``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the local
-``signoff run`` of the tree of commit 5b3cd77. The CI run of commit 8cbf594,
-which the README's results name, gave the same figure for every row.
+``pseudor`` with the drawn and extracted ``ota`` and ``bias``, from the CI run
+of commit a7f2c9d unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -120,17 +119,17 @@ which the README's results name, gave the same figure for every row.
      - Under the kit's fixed-seed mismatch at tt every sample railed within a second, because the stacks pass about a femtoamp and any DM current integrates on Cf.
      - breaks the main function on every real part
      - A DM servo with integral action in ``pseudor``: attenuator, picoamp Miller integrator, separate proportional and integral injector pairs, all tails from one reference. Benches that judge a mismatched part settle for 3 s first.
-     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -520 to +338 mV (10 of 10 samples outside); settle_tone missed in 1 of 10 samples (-0.52 dB); settle_vsum_cm missed in 3 of 10 (-46.9 mV); listed with ten attempts in ``doc/failures/dm_servo.rst``. Two samples run on to 10 s (scratch runs in ``doc/failures/dm_servo.rst``) still wandered by hundreds of millivolts.
+     - Own rows ``settle_vod``, ``settle_tone`` and ``settle_vsum_cm`` (10 samples at tt): settle_vod missed, -335 to +549 mV (9 of 10 samples outside); settle_tone met, -0.31 dB worst; settle_vsum_cm missed in 7 of 10 (-50.1 mV); listed with ten attempts in ``doc/failures/dm_servo.rst``. Two samples run on to 10 s (scratch runs in ``doc/failures/dm_servo.rst``) still wandered by hundreds of millivolts.
    * - M-2
      - Matched at tt, a 300 mV differential electrode step during the tone left the output at a rail for more than 3 s.
      - breaks the main function after an electrode event
      - Two pairs with a 1:3000 W/L step drive the integrator with up to 40 pA once the output DM passes about 1 V (``doc/failures/dm_servo.rst``, attempts 3 and 7). Comparator-switched summing-node sinks and an integrator boost were tried in a scratch copy and not adopted (attempts 9 and 10).
-     - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at tt, slow_cold and slow_hot, the whole span after the step, and 0.23 s at fast_hot; listed
+     - Own row ``overload`` (at most 1 s, every corner): missed, 1.3 s at tt, slow_cold, slow_hot and slow_cold_bcs, the whole span after the step, and 0.24 s at fast_hot; listed
    * - R3-1
      - A two-terminal stack on the control node makes the loop first order, and the zero of its own capacitance sits at 4 to 37 Hz.
      - breaks a locked row
      - The integrator node ``y`` carries only the first stage, C_i and a gate. The proportional path is its own injector pair, not a capacitor. Every tail comes from the 100 nA reference.
-     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): met, 69.2 deg at slow_cold. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: leak_vod missed at every corner (735 mV at slow_cold after 3 s), leak_tone met (-0.29 dB worst); listed
+     - Own row ``servo_dm_pm`` (at least 50 degrees at both settings, every corner): met, 67.7 deg at slow_cold_bcs. ``leak_vod`` and ``leak_tone`` with 0.3 pA from ``sump``: leak_vod missed at every corner (-683 mV at fast_hot after 3 s), leak_tone met (-0.28 dB worst); listed
    * - R3-2
      - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
      - breaks the CI time aim
@@ -140,7 +139,7 @@ which the README's results name, gave the same figure for every row.
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
      - breaks a locked row on real parts
      - The integrator powers up at its balance point (replica ``yr``), so a matched part injects no DM while starting. The control node swings only inside the stage-2 range.
-     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at every corner): missed, 137.6 ms at slow_hot and 146.8 ms at tt (14 of 40 and 21 of 40 samples past 100 ms); listed
+     - Own rows ``startup_mm`` and ``startup_cm_mm`` (10 samples at every corner): missed, 149.2 and 142.1 ms at fast_hot sample 6 (21 of 40 samples past 100 ms in each); listed
 
 Review of the DC servo, second round
 ------------------------------------
@@ -154,9 +153,9 @@ as the behavioural deck ``model/servo_loop.cir`` (figures of the model,
 ``make servo-loop CORNER=all``, ``doc/summing_node.rst``) and as four
 transistor attempts in a scratch copy, not adopted
 (``doc/failures/dm_servo.rst``, attempts 11 to 14). ``pseudor`` is still the
-second build, with window clamps and a twin of ``ka`` added (T-3, T-4). Every
-row figure up to T-2 is from the CI run of commit f200b15, and T-3 and T-4 are
-from ``signoff sim`` runs. All are on the schematic of ``pseudor`` with the
+second build, with window clamps and a twin of ``ka`` added (T-3, T-4). A row
+figure that names no model or other run is from the CI run of commit a7f2c9d.
+All are on the schematic of ``pseudor`` with the
 extracted ``ota`` and ``bias``.
 
 .. list-table::
@@ -172,12 +171,12 @@ extracted ``ota`` and ``bias``.
      - After 3 s all ten mismatched samples at tt sit hundreds of millivolts off, because every DM servo constant is a sub-picoamp tail cut by a W/L step in weak inversion.
      - breaks the plan's own rows
      - Every constant from the 100 nA reference by counts and series stacks of identical units. One-device runs (``make picoamp``, ``doc/picoamp_units.rst``) show those ratios at every corner. The DM current of each mismatched sample is measured with an ideal bench servo (``make dm-current``, ``doc/summing_node.rst``).
-     - ``settle_vod`` at tt: missed, -520 to +338 mV after 3 s, 10 of 10 samples outside 20 mV; listed. ``servo_loop`` (model): normal-rate loops cross at 0.44 to 0.62 Hz with 68.7 to 69.5 degrees at both settings. The transistor servo is not built.
+     - ``settle_vod`` at tt: missed, -335 to +549 mV after 3 s, 9 of 10 samples outside 20 mV; listed. ``servo_loop`` (model): normal-rate loops cross at 0.44 to 0.62 Hz with 68.7 to 69.5 degrees at both settings. The transistor servo is not built.
    * - M-4
      - After a 300 mV electrode step the integrator winds up and the output crosses from one rail to the other.
      - breaks the plan's own row
      - Swing limits inside each stage, and ``fsettle`` phase 1.
-     - ``overload``: missed, 1.3 s at tt, slow_cold and slow_hot and 0.23 s at fast_hot; listed. ``overload_fs`` is not written, because ``fsettle`` is not in the IP yet (listed). ``servo_loop`` (model): recovery from a rail 2.3 to 3.4 s without ``fsettle`` and 0.8 to 1.3 ms with it.
+     - ``overload``: missed, 1.3 s at tt, slow_cold, slow_hot and slow_cold_bcs and 0.24 s at fast_hot; listed. ``overload_fs`` is not written, because ``fsettle`` is not in the IP yet (listed). ``servo_loop`` (model): recovery from a rail 2.3 to 3.4 s without ``fsettle`` and 0.8 to 1.3 ms with it.
    * - M-5
      - A plain DC solve of the whole preamplifier is no shortcut to the settled state.
      - cost
@@ -192,7 +191,7 @@ extracted ``ota`` and ``bias``.
      - The CM loop's crossover follows the leakage, from 0.04 Hz at slow_cold to 36 Hz at fast_hot, through the stacks' conductance.
      - breaks the plan's own row
      - Current-source injectors of high output impedance, a flat-gain amplifier, and a crossover of at most 5 Hz at fast_hot.
-     - ``servo_cm_pm``: met, 104 degrees at slow_hot; ``servo_cm_fc`` is not written until the injectors are rebuilt (listed). Scratch attempt 6 in ``doc/failures/cmrr_servo.rst``: 2.66 and 4.39 Hz with 75 and 82 degrees at tt, but ``cmrr`` fell to 35.8 dB from the 20 ms state. ``servo_loop`` (model): 0.84 to 2.44 Hz, 90 degrees.
+     - ``servo_cm_pm``: met, 105 degrees at slow_hot; ``servo_cm_fc`` is not written until the injectors are rebuilt (listed). Scratch attempt 6 in ``doc/failures/cmrr_servo.rst``: 2.66 and 4.39 Hz with 75 and 82 degrees at tt, but ``cmrr`` fell to 35.8 dB from the 20 ms state. ``servo_loop`` (model): 0.84 to 2.44 Hz, 90 degrees.
    * - M-8
      - With C_p = 1 pF the slowest root is near 0.066 per second, and after 20 ms of fast settle the output DM dips by 38 mV.
      - breaks the plan's own rows
@@ -217,7 +216,7 @@ extracted ``ota`` and ``bias``.
      - The CM servo's amplifier answers 50 Hz with a gain of several tens, so its mismatched stacks turn the electrode CM into DM.
      - breaks a locked row
      - Current-source injectors with a flat-gain amplifier (M-7).
-     - ``cmrr``: missed, 50.3 dB at fast_hot sample 27 (5 of 120 samples under 55 dB); listed. The rows still linearise the 20 ms state (``cmrr_settled``, listed).
+     - ``cmrr``: missed, 21.2 dB at slow_cold sample 1, whose 20 ms state still has the output DM railed, and 51.6 dB at fast_hot sample 22 (4 of 120 samples under 55 dB); listed. The rows still linearise the 20 ms state (``cmrr_settled``, listed).
    * - R4-5
      - Without ``fsettle``, the mismatched start-up and overload runs would each need about 5 s of transient.
      - cost
@@ -237,12 +236,12 @@ extracted ``ota`` and ``bias``.
      - With the electrodes applied before the supply the summing nodes start near 0 V, and at slow_cold the outputs latch at VDD.
      - breaks a locked row (``startup``)
      - Window clamps (``doc/failures/cm_startup_cold.rst``).
-     - ``startup_dc``, ``startup_dc_pins``: 30.2 and 25 ms at slow_cold (``signoff sim``).
+     - ``startup_dc``, ``startup_dc_pins``: met, 30.1 and 31.7 ms at slow_cold.
    * - T-4
      - At slow_cold_bcs the integral pair's tail kicks ``ka`` by 5 mV at power-up, so a matched part's output DM runs to -0.8 V.
      - breaks a locked row (``function``)
      - A twin of ``ka`` (``doc/failures/dm_powerup_kick.rst``).
-     - ``startup_cross``, ``startup_cross_tone``: 2.4 ms, -0.20 dB (``signoff sim``).
+     - ``startup_cross``, ``startup_cross_tone``: met, 2.45 ms and -0.26 dB.
 
 Changes to the architecture
 ---------------------------

@@ -22,19 +22,22 @@ def run(spec):
     return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True)
 
 
+def table_rows(spec):
+    """The budget table of a run, each row split into its cells by its first cell."""
+    result = run(spec)
+    assert result.returncode == 0
+    return {line.split()[0]: line.split() for line in result.stdout.splitlines() if line.strip()}
+
+
 def test_budget_sums_runs_per_bench(tmp_path):
     spec = tmp_path / "spec"
     make_run(spec, "cmrr", "tt_sample_1", 1000, 1060)
     make_run(spec, "cmrr", "slow_cold_sample_1", 1000, 1120)
     make_run(spec, "gain", "tt", 1000, 1030)
-    result = run(spec)
-    assert result.returncode == 0
-    lines = result.stdout.splitlines()
-    cmrr = next(line for line in lines if line.startswith("cmrr"))
-    assert cmrr.split() == ["cmrr", "2", "3.0", "120", "120"]
-    gain = next(line for line in lines if line.startswith("gain"))
-    assert gain.split() == ["gain", "1", "0.5", "30", "none"]
-    assert next(line for line in lines if line.startswith("all")).split() == ["all", "3", "3.5"]
+    rows = table_rows(spec)
+    assert rows["cmrr"] == ["cmrr", "2", "3.0", "120", "120"]
+    assert rows["gain"] == ["gain", "1", "0.5", "30", "none"]
+    assert rows["all"] == ["all", "3", "3.5"]
 
 
 def test_budget_keeps_other_corners_out_of_the_slow_cold_column(tmp_path):
@@ -42,13 +45,9 @@ def test_budget_keeps_other_corners_out_of_the_slow_cold_column(tmp_path):
     make_run(spec, "startup", "slow_cold", 1000, 1040)
     make_run(spec, "startup", "slow_cold_bcs", 1000, 1300)
     make_run(spec, "leak", "slow_cold_bcs", 1000, 1600)
-    result = run(spec)
-    assert result.returncode == 0
-    lines = result.stdout.splitlines()
-    startup = next(line for line in lines if line.startswith("startup"))
-    assert startup.split() == ["startup", "2", "5.7", "300", "40"]
-    leak = next(line for line in lines if line.startswith("leak"))
-    assert leak.split() == ["leak", "1", "10.0", "600", "none"]
+    rows = table_rows(spec)
+    assert rows["startup"] == ["startup", "2", "5.7", "300", "40"]
+    assert rows["leak"] == ["leak", "1", "10.0", "600", "none"]
 
 
 def test_budget_fails_without_runs(tmp_path):

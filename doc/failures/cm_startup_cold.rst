@@ -50,10 +50,10 @@ Fix: the window clamps of attempt 3 with the weaker sizes, now in ``pseudor``
 that also carry the twin of ``doc/failures/dm_powerup_kick.rst`` (OTA and bias
 extracted, rest schematic, the high clamp still at its first width): 13.7 ms
 at tt, 30.2 ms at slow_cold, 7.6 ms at slow_hot, 4.4 ms at fast_hot and
-25.2 ms at slow_cold_bcs. With the gain pins
-rising with the supply (``startup_dc_pins``) it took 25 ms at slow_cold. With
-the clamps alone that case had taken 375 ms, because the DM servo was kicked
-at power-up and the output DM railed.
+25.2 ms at slow_cold_bcs. With the gain pins rising with the supply
+(``startup_dc_pins``) it took 13.6, 25, 7.5, 4.4 and 25 ms at the same
+corners. With the clamps alone that case had taken 375 ms at slow_cold,
+because the DM servo was kicked at power-up and the output DM railed.
 
 The clamps also hold the summing nodes while the electrodes sit at 0 V. In a
 scratch transient at slow_cold with the ``startup_cm`` step moved to 1.5 s,
@@ -62,5 +62,6 @@ whole 1.5 s, and the tone was still 0.78 dB low 0.3 s after the step. With
 the clamps the tone was within 0.4 dB from 50 ms after it.
 
 The rows ``startup_dc`` and ``startup_dc_pins`` judge both starts at
-slow_cold in CI. Each 0.4 s run takes 15 to 19 minutes there, and more than
-30 minutes at tt and fast_hot.
+slow_cold in CI, with the high clamp at its present width: 30.1 and 31.7 ms in
+the CI run of commit a7f2c9d. Each 0.4 s run takes 15 to 20 minutes there, and
+more than 30 minutes at tt and fast_hot.
