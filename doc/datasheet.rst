@@ -250,7 +250,7 @@ the klayout module. To regenerate both after a run::
 .. datasheet-table begin
 
 This table is written by ``tools/datasheet_table.py`` from the ``signoff run signoff/pitgain.toml`` of commit
-f200b15 (verdict OPEN). Min and max are taken over every corner and mismatch
+4155a6a (verdict OPEN). Min and max are taken over every corner and mismatch
 sample. Typ is the tt figure, or for a row judged on mismatch samples alone the lower
 median of its tt samples. A row that is listed in ``signoff/pending`` is open, with its
 reason in the notes below the table.
@@ -271,99 +271,99 @@ reason in the notes below the table.
    * - ``gain40``
      - closed-loop gain at 40 Hz against the capacitor ratio 100 (40 dB setting), extracted OTA
      - at least -0.5, at most 0.5
-     - -0.0271
-     - -0.00572
-     - 0.00666
+     - -0.02752
+     - -0.00571
+     - 0.00667
      - dB
      - met
      - OTA and bias extracted, rest schematic
    * - ``gain60``
      - closed-loop gain at 40 Hz against the capacitor ratio 1000 (60 dB setting), extracted OTA
      - at least -0.5, at most 0.5
-     - -0.17873
-     - -0.08634
-     - -0.0718
+     - -0.17821
+     - -0.08631
+     - -0.07188
      - dB
      - met
      - OTA and bias extracted, rest schematic
    * - ``bw60``
      - upper -3 dB frequency at the 60 dB setting, extracted
      - at least 2000
-     - 2497.73
-     - 3248.84
-     - 3551.63
+     - 2495.0
+     - 3245.09
+     - 4271.33
      - Hz
      - met
      - OTA and bias extracted, rest schematic
    * - ``highpass``
      - lower -3 dB frequency at the 60 dB setting, set by the pseudo-resistors and Cf
      - at most 1
-     - 0.553201
-     - 0.553201
-     - 0.553201
+     - 0.55278
+     - 0.55278
+     - 0.55278
      - Hz
      - met
      - OTA and bias extracted, rest schematic
    * - ``pm40``
      - phase margin of the differential loop at the 40 dB setting, extracted
      - at least 50
-     - 55.1335
-     - 62.3552
-     - 69.06
+     - 55.167
+     - 62.3702
+     - 69.0579
      - deg
      - met
      - OTA and bias extracted, rest schematic
    * - ``cm_pm``
      - phase margin of the output common-mode feedback loop
      - at least 50
-     - 69.2614
-     - 75.2638
-     - 78.4175
+     - 67.8823
+     - 75.2495
+     - 78.418
      - deg
      - met
      - OTA and bias extracted, rest schematic
    * - ``noise60``
      - input-referred noise at 1 kHz at the 60 dB setting, source resistors included, .noise on the extracted netlist
      - at most 150
-     - 112.87
-     - 113.413
-     - 136.009
+     - 103.371
+     - 113.546
+     - 136.165
      - nV/rtHz
      - met
      - OTA and bias extracted, rest schematic
    * - ``cmrr``
      - CMRR at 50 Hz untrimmed, worst gain setting, every sample of a fixed-seed mismatch run with capacitor mismatch
      - at least 55
-     - 50.2757
-     - 69.9448 (median of 30 samples)
-     - 94.9371
+     - 21.2071
+     - 70.3691 (median of 30 samples)
+     - 97.8488
      - dB
      - open, missed [#open-cmrr]_
      - OTA and bias extracted, rest schematic
    * - ``cmrr_stretch``
      - CMRR under mismatch, stretch
      - at least 70
-     - 50.2757
-     - 69.9448 (median of 30 samples)
-     - 94.9371
+     - 21.2071
+     - 70.3691 (median of 30 samples)
+     - 97.8488
      - dB
      - stretch, missed
      - OTA and bias extracted, rest schematic
    * - ``supply``
      - idle supply current from a transient, the 100 nA bias reference included
      - at most 4
-     - 3.64698
-     - 3.64698
-     - 3.64698
+     - 3.67587
+     - 3.67587
+     - 3.67587
      - uA
      - met
      - OTA and bias extracted, rest schematic
    * - ``a0_stretch``
      - OTA open-loop DC gain, stretch
      - at least 110
-     - 96.5951
-     - 96.5951
-     - 96.5951
+     - 96.6
+     - 96.6
+     - 96.6
      - dB
      - stretch, missed
      - OTA and bias extracted, rest schematic
@@ -379,27 +379,27 @@ reason in the notes below the table.
    * - ``function_tt``
      - whole circuit in transient: 40 Hz tone at the 60 dB setting, 0.8 Vpp differential out, gain against the capacitor ratio
      - at least -0.5, at most 0.5
-     - -0.257213
-     - -0.257213
-     - -0.257213
+     - -0.298448
+     - -0.298448
+     - -0.298448
      - dB
      - met
      - OTA and bias extracted, rest schematic
    * - ``function``
      - whole circuit in transient at every corner, as function_tt
      - at least -0.5, at most 0.5
-     - -0.413659
-     - -0.257213
-     - 0.0842489
+     - -0.367285
+     - -0.298448
+     - -0.175669
      - dB
      - met
      - OTA and bias extracted, rest schematic
    * - ``output_cm``
      - output common mode against VDD/2 during the function run
      - at least -50, at most 50
-     - -4.80163
-     - 6.95021
-     - 17.5986
+     - -4.80167
+     - 6.90955
+     - 17.6039
      - mV
      - met
      - OTA and bias extracted, rest schematic
@@ -415,54 +415,54 @@ reason in the notes below the table.
    * - ``model``
      - Verilog-A model against the extracted transistors: magnitude of the difference in 60 dB gain at 40 Hz
      - at most 0.2
-     - 0.0003
-     - 0.04659
-     - 0.04659
+     - 0.00023
+     - 0.04662
+     - 0.04662
      - dB
      - met
      - model
    * - ``fhp60_all``
      - lower -3 dB frequency at the 60 dB setting at every corner, so the 40 Hz gain keeps its margin where the pseudo-resistors are weakest
      - at most 5
-     - 0.307144
-     - 0.553201
-     - 2.30342
+     - 0.234123
+     - 0.55278
+     - 2.31935
      - Hz
      - met
      - OTA and bias extracted, rest schematic
    * - ``fvf_pm``
      - phase margin of the inner FVF loop of the input stage, broken between its drain node and the shunt and mirror gates, differential excitation
      - at least 50
-     - 75.201
-     - 89.5678
-     - 97.0825
+     - 75.2407
+     - 89.57
+     - 97.0864
      - deg
      - met
      - OTA and bias extracted, rest schematic
    * - ``fvf_cm_pm``
      - phase margin of the inner FVF loop, common-mode excitation
      - at least 50
-     - 76.7683
-     - 77.6381
-     - 78.8284
+     - 76.814
+     - 77.6788
+     - 78.8636
      - deg
      - met
      - OTA and bias extracted, rest schematic
    * - ``servo_dm_pm``
      - phase margin of the differential DC servo, broken at its attenuator input inside pseudor, worse of the 60 dB and 40 dB settings
      - at least 50
-     - 69.2107
-     - 83.5618
-     - 84.0687
+     - 67.697
+     - 83.802
+     - 84.1048
      - deg
      - met
      - OTA and bias extracted, rest schematic
    * - ``servo_cm_pm``
      - phase margin of the summing-node common-mode leakage servo, broken at its amplifier output, worse of the two settings
      - at least 50
-     - 104.36
-     - 113.535
-     - 122.716
+     - 104.601
+     - 113.464
+     - 122.707
      - deg
      - met
      - OTA and bias extracted, rest schematic
@@ -470,60 +470,60 @@ reason in the notes below the table.
      - 20 ms after power-up with the electrodes at 0 V, an electrode CM step to VDD/2 kicks the summing nodes up by about 0.6 V: time until the output CM stays within 20 mV of VDD/2 and the tone within 1 dB, as the startup row
      - at most 100
      - 0.0
-     - 0.025
-     - 25.0
+     - 0.0
+     - 37.5
      - ms
      - met
      - OTA and bias extracted, rest schematic
    * - ``settle_vod``
      - output DM of a mismatched part after 3 s of settling without the tone, 60 dB
      - at least -20, at most 20
-     - -519.53
-     - -35.0459 (median of 10 samples)
-     - 338.436
+     - -334.874
+     - 67.5936 (median of 10 samples)
+     - 548.819
      - mV
      - open, missed [#open-settle_vod]_
      - OTA and bias extracted, rest schematic
    * - ``settle_tone``
      - 40 Hz tone at 60 dB on the settled mismatched part, against the capacitor ratio
      - at least -0.5, at most 0.5
-     - -0.520479
-     - -0.247048 (median of 10 samples)
-     - 0.318999
+     - -0.313775
+     - -0.0814926 (median of 10 samples)
+     - 0.129525
      - dB
-     - open, missed [#open-settle_tone]_
+     - met
      - OTA and bias extracted, rest schematic
    * - ``settle_vsum_cm``
      - summing-node CM against VDD/2 on the settled mismatched part, inside the smallest headroom margin
      - at least -20, at most 20
-     - -46.8755
-     - -19.3148 (median of 10 samples)
-     - -5.33703
+     - -50.1033
+     - -26.7548 (median of 10 samples)
+     - -2.02909
      - mV
      - open, missed [#open-settle_vsum_cm]_
      - OTA and bias extracted, rest schematic
    * - ``leak_vod``
      - output DM after 3 s of settling with a 0.3 pA bench current drawn from sump alone, 60 dB
      - at least -20, at most 20
-     - -685.391
-     - 100.724
-     - 735.407
+     - -682.817
+     - 84.776
+     - 424.909
      - mV
      - open, missed [#open-leak_vod]_
      - OTA and bias extracted, rest schematic
    * - ``leak_tone``
      - 40 Hz tone at 60 dB with the 0.3 pA bench current, against the capacitor ratio
      - at least -0.5, at most 0.5
-     - -0.286457
-     - -0.0494748
-     - 0.0834125
+     - -0.281743
+     - -0.0144199
+     - 0.0730005
      - dB
      - met
      - OTA and bias extracted, rest schematic
    * - ``overload``
      - 300 mV differential electrode step during the 60 dB tone: time until the tone stays within 1 dB of its amplitude before the step
      - at most 1
-     - 0.225
+     - 0.2375
      - 1.3
      - 1.3
      - s
@@ -532,64 +532,98 @@ reason in the notes below the table.
    * - ``startup_mm``
      - the startup row under fixed-seed mismatch
      - at most 100
-     - 0.525
-     - 25.0 (median of 10 samples)
-     - 137.625
+     - 0.875
+     - 125.0 (median of 10 samples)
+     - 149.225
      - ms
      - open, missed [#open-startup_mm]_
      - OTA and bias extracted, rest schematic
    * - ``startup_cm_mm``
      - the startup_cm row under fixed-seed mismatch
      - at most 100
-     - 0.0
-     - 125.0 (median of 10 samples)
-     - 146.825
+     - 25.0
+     - 62.5 (median of 10 samples)
+     - 142.125
      - ms
      - open, missed [#open-startup_cm_mm]_
+     - OTA and bias extracted, rest schematic
+   * - ``startup_dc``
+     - the startup row from the DC state with the supply at 0 V and the bench current, electrode CM, tone and gain pins applied, judged over 0.4 s
+     - at most 100
+     - 30.1
+     - none at tt
+     - 30.1
+     - ms
+     - met
+     - OTA and bias extracted, rest schematic
+   * - ``startup_dc_pins``
+     - as startup_dc, with the gain pins rising with the supply
+     - at most 100
+     - 31.65
+     - none at tt
+     - 31.65
+     - ms
+     - met
+     - OTA and bias extracted, rest schematic
+   * - ``startup_cross``
+     - the startup row judged over a 1 s run at femtoamp charge tolerance
+     - at most 100
+     - 2.45
+     - none at tt
+     - 2.45
+     - ms
+     - met
+     - OTA and bias extracted, rest schematic
+   * - ``startup_cross_tone``
+     - 40 Hz tone at 60 dB against the capacitor ratio, worst five-period window from 100 ms to 1 s of the same run, offset left out
+     - at least -0.5, at most 0.5
+     - -0.256469
+     - none at tt
+     - -0.256469
+     - dB
+     - met
      - OTA and bias extracted, rest schematic
    * - ``fast_step_overshoot``
      - 1 mV differential electrode step with a 1 ns edge at 40 dB: overshoot of the output DM
      - at most 25
-     - 1.32307
-     - 5.76985
-     - 12.7916
+     - 0.941814
+     - 5.74746
+     - 12.7537
      - \%
      - met
      - OTA and bias extracted, rest schematic
    * - ``fast_step_ripple``
      - peak-to-peak output DM over the last 20 us of the fast-step run, so an oscillation shows
      - at most 1
-     - 0.00127
-     - 0.00339
-     - 0.04778
+     - 0.00045
+     - 0.0032
+     - 0.0032
      - mV
      - met
      - OTA and bias extracted, rest schematic
    * - ``model_fhp60``
      - the fitted model's lower -3 dB frequency at the 60 dB setting, in the gain bench's fixture
      - at most 1
-     - 0.551638
-     - 0.551638
-     - 0.551638
+     - 0.553718
+     - 0.553718
+     - 0.553718
      - Hz
      - met
      - model
 
-.. [#open-cmrr] ``signoff/pending``: worst 50.3 dB at fast_hot sample 27, 5 of 120 samples under 55 dB (local signoff run of the 10 us operating point, four AC answers from the 20 ms state); the common-mode servo answers a 50 Hz electrode CM through mismatched injectors, five recorded attempts in doc/failures/cmrr_servo.rst
+.. [#open-cmrr] ``signoff/pending``: worst 21.2 dB at slow_cold sample 1, whose 20 ms state still has the output DM at +1.03 V and the summing nodes at 0.74 V (a scratch rerun of that deck; the startup_mm run of the same seed settles at 62.5 ms), then 51.6 dB at fast_hot sample 22; 4 of 120 samples under 55 dB (CI run of a7f2c9d, four AC answers from the 20 ms state); the common-mode servo answers a 50 Hz electrode CM through mismatched injectors, five recorded attempts in doc/failures/cmrr_servo.rst
 
-.. [#open-settle_vod] ``signoff/pending``: -520 to +338 mV at tt after 3 s, 10 of 10 samples outside 20 mV (local signoff run): mismatched parts keep wandering by hundreds of millivolts for 10 s, with and without the large-signal path; ten recorded attempts in doc/failures/dm_servo.rst
+.. [#open-settle_vod] ``signoff/pending``: -335 to +549 mV at tt after 3 s, 9 of 10 samples outside 20 mV (CI run of a7f2c9d): mismatched parts keep wandering by hundreds of millivolts for 10 s, with and without the large-signal path; ten recorded attempts in doc/failures/dm_servo.rst
 
-.. [#open-settle_tone] ``signoff/pending``: -0.52 dB at tt sample 3 against 0.5 dB, 1 of 10 samples (local signoff run): that sample is 0.52 V off after 3 s and the tone rides on the offset
+.. [#open-settle_vsum_cm] ``signoff/pending``: -50.1 mV at tt sample 7 against 20 mV, 7 of 10 samples outside, all ten under VDD/2 (CI run of a7f2c9d): the common-mode servo's low gain, which keeps its 50 Hz answer small, leaves tens of millivolts at DC
 
-.. [#open-settle_vsum_cm] ``signoff/pending``: -46.9 mV at tt sample 2 against 20 mV, 3 of 10 samples outside (local signoff run): the common-mode servo's low gain, which keeps its 50 Hz answer small, leaves tens of millivolts at DC
+.. [#open-leak_vod] ``signoff/pending``: 425 mV at slow_cold, 352 mV at slow_cold_bcs, -683 mV at fast_hot, 85 mV at tt and 138 mV at slow_hot after 3 s with 0.3 pA drawn from sump (CI run of a7f2c9d): the integral pair's range is smallest at slow_cold, and the output DM wanders for seconds (doc/failures/dm_servo.rst)
 
-.. [#open-leak_vod] ``signoff/pending``: 735 mV at slow_cold, -685 mV at fast_hot, 101 mV at tt and 91 mV at slow_hot after 3 s with 0.3 pA drawn from sump (local signoff run): the integral pair's range is smallest at slow_cold, and the output DM wanders for seconds (doc/failures/dm_servo.rst)
+.. [#open-overload] ``signoff/pending``: 1.3 s at tt, slow_cold, slow_hot and slow_cold_bcs, the whole span after the step, against 1 s, and 0.24 s at fast_hot (CI run of a7f2c9d); the large-signal path slews the integrator at about 0.6 V/s and the loop rings after it (doc/failures/dm_servo.rst, attempts 3, 7, 9 and 10)
 
-.. [#open-overload] ``signoff/pending``: 1.3 s at tt, slow_cold and slow_hot, the whole span after the step, against 1 s, and 0.23 s at fast_hot (local signoff run); the large-signal path slews the integrator at about 0.6 V/s and the loop rings after it (doc/failures/dm_servo.rst, attempts 3, 7, 9 and 10)
+.. [#open-startup_mm] ``signoff/pending``: 149.2 ms at fast_hot sample 6, in a 150 ms run; 21 of 40 samples over the four corners past 100 ms (tt 6, slow_cold 7, slow_hot 7, fast_hot 1; CI run of a7f2c9d): the power-up DM charge of a mismatched part rails the output until the large-signal path and the integral pair remove it (doc/failures/dm_servo.rst)
 
-.. [#open-startup_mm] ``signoff/pending``: 137.6 ms at slow_hot sample 5, 14 of 40 samples over the four corners past 100 ms (local signoff run): the power-up DM charge of a mismatched part rails the output until the large-signal path and the integral pair remove it (doc/failures/dm_servo.rst)
-
-.. [#open-startup_cm_mm] ``signoff/pending``: 146.8 ms at tt sample 5, 21 of 40 samples over the four corners past 100 ms (local signoff run), for the same reason as startup_mm
+.. [#open-startup_cm_mm] ``signoff/pending``: 142.1 ms at fast_hot sample 6; 21 of 40 samples over the four corners past 100 ms (tt 4, slow_cold 8, slow_hot 8, fast_hot 1; CI run of a7f2c9d), for the same reason as startup_mm
 
 .. datasheet-table end
 
@@ -622,7 +656,7 @@ The ``noise`` bench runs ``.noise`` on the whole preamplifier at 60 dB with the
 10 kOhm source resistors, from the 20 ms operating point, and refers the
 output noise to the electrode input. The 1 kHz spot figure is the row
 ``noise60`` above. The same bench prints the 10 Hz spot figure, which no row
-judges. In run 8cbf594 (OTA and bias extracted, rest schematic) it was:
+judges. In run 4155a6a (OTA and bias extracted, rest schematic) it was:
 
 .. list-table::
    :header-rows: 1
@@ -631,17 +665,20 @@ judges. In run 8cbf594 (OTA and bias extracted, rest schematic) it was:
      - at 1 kHz (nV/rtHz)
      - at 10 Hz (nV/rtHz)
    * - tt
-     - 113.4
-     - 1531
+     - 113.5
+     - 1539
    * - slow_cold
-     - 112.9
-     - 896
+     - 113.0
+     - 899
    * - slow_hot
-     - 136.0
-     - 1803
+     - 136.2
+     - 1815
    * - fast_hot
-     - 123.7
-     - 4402
+     - 123.8
+     - 4404
+   * - slow_cold_bcs
+     - 103.4
+     - 910
 
 The spot noise rises by more than a decade from 1 kHz to 10 Hz at every
 corner. The input stage's flicker noise and the shot noise of the gate
@@ -657,7 +694,7 @@ spectrum, never scaled from the 1 kHz figure.
 Integrated input-referred noise, 60 dB:
 
 ``tools/plot_datasheet.py`` (``make datasheet-plots``) runs ``.noise`` from
-0.1 Hz to 10 kHz on the netlists of run 8cbf594 (OTA and bias extracted, rest
+0.1 Hz to 10 kHz on the netlists of run 4155a6a (OTA and bias extracted, rest
 schematic) and integrates it:
 
 .. list-table::
@@ -667,20 +704,23 @@ schematic) and integrates it:
      - 0.5 to 100 Hz (uVrms)
      - 0.5 to 40 Hz (uVrms)
    * - tt
-     - 20.15
-     - 19.96
+     - 20.27
+     - 20.08
    * - slow_cold
-     - 10.17
-     - 9.87
+     - 10.39
+     - 10.10
    * - slow_hot
-     - 24.18
-     - 23.96
+     - 24.36
+     - 24.13
    * - fast_hot
-     - 64.86
-     - 64.61
+     - 64.89
+     - 64.64
+   * - slow_cold_bcs
+     - 12.11
+     - 11.89
 
 Both bands are set by their low end. The 0.5 Hz edge lies near or below the
-high-pass corner (0.31 to 2.3 Hz over the corners), where the input-referred
+high-pass corner (0.23 to 2.3 Hz over the corners, run 4155a6a), where the input-referred
 density passes 10 uV/rtHz, so the two bands differ by about 1 %. The model
 fitted at tt gives 19.98 and 19.79 uVrms (``make spectrum``).
 
@@ -690,7 +730,7 @@ v_ni,rms over the band BW and the measured supply current I_tot (row
 
     NEF = v_ni,rms * sqrt(2 I_tot / (pi * U_T * 4kT * BW))
 
-At tt, with 20.15 uVrms over 0.5 to 100 Hz and 3.647 uA, NEF = 148.6 (same
+At tt, with 20.27 uVrms over 0.5 to 100 Hz and 3.676 uA, NEF = 150.1 (same
 run and generator). The servo's current noise, not the OTA, sets the noise in
 this band, so the NEF says little about the OTA itself.
 
@@ -804,7 +844,7 @@ What was not done
   summing nodes were removed, because they stopped the start-up transient at
   slow_cold (attempt 8).
 * The ``cmrr`` row linearises the 20 ms state, not a settled one, because a
-  settled transient of a mismatched part costs about five core-minutes and
+  settled transient of a mismatched part costs about eight core-minutes and
   still wanders at 10 s. The settle rows run at tt only, to keep the CI run
   near its time aim (``signoff/pending``). They are missed at slow_cold as
   well as unmeasured. ``signoff sim`` of ``settle`` with three fixed-seed
@@ -871,11 +911,11 @@ lower bound, since spacing, wells, ties and wiring are not counted.
      -
    * - ``pseudor``
      - not drawn
-     - 34609 (estimate)
-     - 3065
-     - 31544
+     - 35429 (estimate)
+     - 3224
+     - 32205
      - 0
-     - 34609
+     - 35429
      -
    * - ``cmfb``
      - not drawn
@@ -886,7 +926,7 @@ lower bound, since spacing, wells, ties and wiring are not counted.
      - 419
      -
 
-Drawn plus estimated area: 151505 um^2 (0.152 mm^2), without the space between the blocks.
+Drawn plus estimated area: 152325 um^2 (0.152 mm^2), without the space between the blocks.
 
 .. datasheet-areas end
 
@@ -907,28 +947,28 @@ Plots
 
 Closed-loop gain against frequency at 40 dB and 60 dB.
 
-Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
+Made by ``tools/plot_datasheet.py`` from the netlists of run 4155a6a (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_noise.png
 
 Input-referred noise density at 60 dB, source resistors included.
 
-Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
+Made by ``tools/plot_datasheet.py`` from the netlists of run 4155a6a (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_cmrr.png
 
 CMRR at 50 Hz of the mismatch samples at each corner.
 
-Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
+Made by ``tools/plot_datasheet.py`` from the netlists of run 4155a6a (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_startup.png
 
 Start-up from a 1 ms supply ramp out of 0 V with the 40 Hz tone on.
 
-Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
+Made by ``tools/plot_datasheet.py`` from the netlists of run 4155a6a (OTA and bias extracted, rest schematic).
 
 .. image:: datasheet_overload.png
 
 Recovery of the 60 dB tone from a 300 mV differential electrode step.
 
-Made by ``tools/plot_datasheet.py`` from the netlists of run 8cbf594 (OTA and bias extracted, rest schematic).
+Made by ``tools/plot_datasheet.py`` from the netlists of run 4155a6a (OTA and bias extracted, rest schematic).

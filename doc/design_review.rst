@@ -27,12 +27,12 @@ Review of the plan
      - Input gates leak picoamps into the summing nodes. A pseudo-resistor carrying I has only n UT/I of resistance, so f_hp60 would be hundreds of hertz and the summing-node CM would drift off VDD/2.
      - breaks locked rows
      - Common-mode leakage servo in ``pseudor``: sense gates against ``vcm``, an error amplifier whose output ``ctl`` drives both summing nodes through injector stacks that both source and sink. Gate current tabulated in ``doc/gate_leakage.rst``.
-     - ``gain`` fhp60_hz: met, 0.55 Hz at tt (``highpass``, at most 1 Hz) and 0.31 to 2.30 Hz over the corners (``fhp60_all``, at most 5 Hz), CI run of 8cbf594. ``function`` vsum_cm_err_mv: within 22 mV at every corner. One-device ``.op`` of the input device (``make leakage``): 0.5 to 5.5 pA.
+     - ``gain`` fhp60_hz: met, 0.55 Hz at tt (``highpass``, at most 1 Hz) and 0.23 to 2.32 Hz over the corners (``fhp60_all``, at most 5 Hz), CI run of 4155a6a. ``function`` vsum_cm_err_mv: within 22 mV at every corner. One-device ``.op`` of the input device (``make leakage``): 0.5 to 5.5 pA.
    * - DR-2
      - A single pseudo-resistor rectifies the 0.2 V peak swing and falls 40 to 80 times at fast_hot, so f_hp60 reaches 17 to 36 Hz.
      - breaks locked rows
      - Symmetric stacks of four back-to-back elements per side, wells on vdd. Same stacks in the ``cmfb`` sense.
-     - Own row ``fhp60_all`` (at most 5 Hz at every corner): met, at most 2.30 Hz at fast_hot (CI run of 8cbf594). ``function`` at every corner: met.
+     - Own row ``fhp60_all`` (at most 5 Hz at every corner): met, at most 2.32 Hz at fast_hot (CI run of 4155a6a). ``function`` at every corner: met.
    * - DR-3
      - The summing nodes start near 0 V and a pseudo-resistor needs seconds to charge them, so start-up fails.
      - breaks a locked row
@@ -42,7 +42,7 @@ Review of the plan
      - GBW set by the unloaded FVF Gm would be 29 to 48 MHz and pm40 would fall to about 42 deg.
      - breaks a locked row
      - R_X (two 30 kOhm rppd) between the X nodes with a 1:2 signal mirror, so Gm1 is near 1/R_X, and Cc = 0.5 pF.
-     - ``loop`` pm40_deg at every corner: met, 55.1 to 69.1 deg (CI run of 8cbf594). ``openloop`` prints the OTA's unity-gain frequency, fu_mhz.
+     - ``loop`` pm40_deg at every corner: met, 55.2 to 69.1 deg (CI run of 4155a6a). ``openloop`` prints the OTA's unity-gain frequency, fu_mhz.
    * - DR-5
      - The FVF input window is bounded on both sides. With the kit's low NMOS threshold the plain NMOS FVF fails the upper bound at fast_hot by about 0.4 V.
      - breaks locked rows
@@ -133,7 +133,7 @@ of commit a7f2c9d unless they name another run.
    * - R3-2
      - At 40 dB the DM loop gain is 9.9 times lower, and a settled state at 2 us steps would take hours of CPU.
      - breaks the CI time aim
-     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and every operating point steps at 10 us instead of 2 us. A settled transient costs about five minutes of one core (the ``settle`` row of ``doc/run_budget.rst``), so the 120 samples of ``cmrr`` still linearise the 20 ms state; a settled ``cmrr`` is listed in ``signoff/pending``.
+     - The gain pins switch the injector tails by the same factor. Settling runs step at up to 10 ms with a tight charge tolerance, and every operating point steps at 10 us instead of 2 us. A settled transient costs about eight minutes of one core (the ``settle`` row of ``doc/run_budget.rst``), so the 120 samples of ``cmrr`` still linearise the 20 ms state; a settled ``cmrr`` is listed in ``signoff/pending``.
      - The run's time, in the README and ``doc/run_budget.rst``: the local ``signoff run`` of 5b3cd77 took 28 minutes on 8 cores (207 core-minutes), against 58 minutes for the landing CI run of 4149177; the ``.ci/run`` of 8cbf594, with the model bench added, took 32 minutes (227 core-minutes). The settle rows run at tt only, listed
    * - R3-3
      - A mismatched power-up leaves tenths of a picocoulomb of DM that rails the outputs for longer than the 100 ms start-up limit, and a long overload winds the control node.
@@ -186,7 +186,7 @@ extracted ``ota`` and ``bias``.
      - The in-band noise over 0.5 to 100 Hz at 60 dB is set by the shot noise of the gate current and of the currents that return it.
      - no locked row
      - A datasheet item with its cause.
-     - ``doc/datasheet.rst``: 20.2 uVrms at tt and 64.9 uVrms at fast_hot (CI run of 8cbf594, extracted OTA and bias).
+     - ``doc/datasheet.rst``: 20.3 uVrms at tt and 64.9 uVrms at fast_hot (netlists of the CI run of 4155a6a, extracted OTA and bias).
    * - M-7
      - The CM loop's crossover follows the leakage, from 0.04 Hz at slow_cold to 36 Hz at fast_hot, through the stacks' conductance.
      - breaks the plan's own row
@@ -221,7 +221,7 @@ extracted ``ota`` and ``bias``.
      - Without ``fsettle``, the mismatched start-up and overload runs would each need about 5 s of transient.
      - cost
      - Settled-state benches use ``fsettle``. The slow loop's own recovery is judged on ``servo_loop``. ``startup`` and ``overload`` keep their spans.
-     - The CI run of f200b15 took 33 minutes on 8 cores (231 core-minutes) (``doc/run_budget.rst``). No bench was added to CI. ``make dm-current`` and ``make servo-loop`` are recorded make targets.
+     - The CI run of 4155a6a took 109 minutes on 8 cores (484 core-minutes, ``doc/run_budget.rst``). The benches added since, ``startup_dc`` and ``startup_long``, start matched parts and hold no settled state. ``make dm-current`` and ``make servo-loop`` are recorded make targets.
    * - T-1
      - At 40 dB the feedback capacitance is 9.911 Cf, about as large as C_p, so the proportional conductance C_p w_l exists only within a factor C_p/Cf_eff of w_l. A scan of the plan's loop polynomial over w_l and G_K finds a best damping of 0.21 with C_p = 0.2 pF (``make servo-loop``, figure dm40_unity_best_zeta, model) and 0.44 with 0.5 pF (a scratch scan of the same polynomial).
      - breaks the plan's own row (``servo_dm_pm`` at 40 dB)

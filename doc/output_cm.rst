@@ -73,7 +73,7 @@ the pair's leakage, the drop, the resistance at fast_hot, the diode current,
 the second pole, the settling tail and the step limit) are from the block-level
 scratch decks of commit 729bd9b. Those decks ran ``ota``, ``bias`` and ``cmfb``
 on the schematic and the rest of the preamplifier as ideal parts. The rows of
-this block in the README table are from the CI run of commit 8cbf594, with
+this block in the README table are from the CI run of commit 4155a6a, with
 the OTA and bias extracted and the rest on the schematic, and are
 printed by these benches:
 

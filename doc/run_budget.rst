@@ -1,54 +1,62 @@
 Run budget
 ==========
 
-A whole ``signoff run signoff/pitgain.toml`` runs 268 ngspice jobs and
+A whole ``signoff run signoff/pitgain.toml`` runs 285 ngspice jobs and
 commands, one thread each, on this machine's 8 cores. The table below is
 printed by ``tools/run_budget.py build/signoff/pitgain/spec`` after the
-``.ci/run`` of a clean clone of commit f200b15 (OTA and bias extracted, the
-rest schematic), in which the spec group took 1824 s and the whole ``.ci/run``
-33 minutes. A run's time is taken from its deck being written to its last
-file, so it includes signoff's own reading of the run. The slow_cold column is
-the longest single run at that corner, which is the run to time first before
-a change to a mismatch bench.
+``.ci/run`` of a clean clone of commit 4155a6a (OTA and bias extracted, the
+rest schematic), in which the spec group took 6320 s and the whole ``.ci/run``
+109 minutes. One ``signoff sim`` of ``benches/startup_long.sp`` at tt ran on a
+ninth core beside it for its first 84 minutes, so the figures may be a little
+high. A run's time is taken from its deck being written to its last file, so
+it includes signoff's own reading of the run. The slow_cold column is the
+longest single run at that corner, which is the run to time first before a
+change to a mismatch bench.
 
-==========  ====  ============  ===============  =========================
-bench       runs  core-minutes  longest run (s)  longest slow_cold run (s)
-==========  ====  ============  ===============  =========================
-cmrr        120   54.4          36               30
-settle      10    53.1          345              none
-leak        4     29.9          844              844
-startup_cm  44    24.4          40               33
-startup     44    22.0          39               29
-headroom    4     10.9          201              124
-fast_step   4     8.6           132              128
-overload    4     8.4           334              334
-model       4     6.2           95               95
-loop        4     2.6           42               39
-function    4     2.1           35               35
-servo_cm    4     1.8           28               27
-servo_dm    4     1.8           28               27
-fvf         4     1.8           27               27
-gain        4     1.7           26               26
-noise       4     0.8           13               13
-supply      1     0.2           9                none
-openloop    1     0.1           7                none
-all         268   230.7
-==========  ====  ============  ===============  =========================
+===============  ====  ============  ===============  =========================
+bench            runs  core-minutes  longest run (s)  longest slow_cold run (s)
+===============  ====  ============  ===============  =========================
+settle           10    83.5          548              none
+cmrr             120   77.5          49               49
+leak             5     63.4          1235             1198
+startup_long     1     59.5          3571             none
+startup_cm       45    35.2          55               55
+startup          45    32.2          51               49
+startup_dc       1     21.7          1301             1301
+startup_dc_pins  1     21.3          1275             1275
+overload         5     20.3          500              458
+headroom         5     17.8          277              168
+fast_step        5     14.9          182              182
+model            5     11.9          151              137
+loop             5     4.9           62               62
+servo_cm         5     3.9           49               43
+servo_dm         5     3.7           46               46
+fvf              5     3.5           48               48
+function         5     3.4           46               38
+gain             5     3.4           42               39
+noise            5     1.4           18               16
+openloop         1     0.2           10               none
+supply           1     0.2           10               none
+all              285   483.8
+===============  ====  ============  ===============  =========================
 
 The ``model`` bench runs eleven ngspice decks at each corner (the block runs,
 then the gain and noise decks on the transistors and on the model), about
-1.6 minutes in all. The three fault entries (the feedback capacitor and
+2.4 minutes in all. The three fault entries (the feedback capacitor and
 the servo tail, the latter judged on ``highpass`` and on ``model_fhp60``) took
-100 s more.
+145 s more.
 
-Two benches set the run's length:
+Three benches set the run's length:
 
-* ``settle`` (10 mismatch samples at tt, 3.1 s of transient each) costs as
-  much as the 120 ``cmrr`` samples. At the other three corners it would add
-  about 160 core-minutes, which is why it runs at tt only (listed in
+* ``startup_long`` at slow_cold_bcs (1 s of start-up at femtoamp charge
+  tolerance) is the longest single run, 60 minutes, a floor under the run's
+  length however many cores it gets. ``startup_dc`` and ``startup_dc_pins``
+  at slow_cold take 21 to 22 minutes each.
+* ``settle`` (10 mismatch samples at tt, 3.1 s of transient each) costs more
+  than the 120 ``cmrr`` samples. At the other three corners of the limits
+  file it would add about 250 core-minutes, which is why it runs at tt only (listed in
   ``signoff/pending``).
-* ``leak`` at slow_cold is the longest single run (14 minutes), a floor
-  under the run's length however many cores it gets.
+* ``leak`` at slow_cold and slow_cold_bcs runs 20 minutes each.
 
 Recorded make targets run outside CI. ``make dm-current`` costs about
 35 s per sample at slow_cold (39 s the longest), 23 core-minutes for its 40

@@ -125,7 +125,7 @@ Figures
 -------
 
 The benches below judge this block in ``signoff/pitgain.toml``. Their figures
-in the README table are from the CI run of commit 8cbf594, with the OTA and
+in the README table are from the CI run of commit 4155a6a, with the OTA and
 bias extracted and the rest on the schematic. The figures in the
 text above name their own runs.
 

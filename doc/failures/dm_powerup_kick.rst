@@ -47,10 +47,11 @@ Fix: the twin of attempt 2, now in ``pseudor``. The rows ``startup_cross``
 and ``startup_cross_tone`` judge the 1 s start-up at ``slow_cold_bcs`` in CI.
 The bench steps at up to 100 us, since at 20 us the run took 72 minutes. In
 the CI run of commit a7f2c9d it gave a start-up of 2.45 ms and a worst tone
-window of -0.26 dB, in a run of 55 minutes. The same deck at 20 us steps, run
-by ``signoff sim`` at the other corners on the same circuits (start-up, worst
-tone window, worst output DM offset): 2.7 ms, -0.22 dB, +236 mV at slow_cold;
-1.95 ms, -0.20 dB, -48 mV at slow_hot; 1.5 ms, -0.25 dB, -163 mV at fast_hot.
+window of -0.26 dB, in a run of 55 minutes. The same deck, run by
+``signoff sim`` at the other corners on the same circuits (start-up, worst
+tone window, worst output DM offset): 0.95 ms, -0.24 dB, -136 mV at tt at
+100 us steps; at 20 us steps 2.7 ms, -0.22 dB, +236 mV at slow_cold, 1.95 ms,
+-0.20 dB, -48 mV at slow_hot and 1.5 ms, -0.25 dB, -163 mV at fast_hot.
 At 1.08 V a 0.8 Vpp tone clips on the low output once the offset passes about
 0.58 V, so each of these keeps the tone inside its headroom from 100 ms on.
 

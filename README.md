@@ -55,51 +55,55 @@ own high-pass corner).
 
 The table is printed by `tools/results_table.py build/signoff/pitgain/report.json`
 from the `signoff run signoff/pitgain.toml` that `.ci/run` made on a clean
-clone of commit f200b15 with an empty HOME (`SIGNOFF OPEN`, every failing row
+clone of commit 4155a6a with an empty HOME (`SIGNOFF OPEN`, every failing row
 listed in `signoff/pending`, the three fault entries of the two planted circuit faults caught). Mismatch
 rows give the sample, and "listed" marks a row that is open in
 `signoff/pending` with its reason. The stretch rows were missed in the same
-run: `cmrr_stretch` 50.3 dB against 70 (59 of 120 samples under 70 dB) and
+run: `cmrr_stretch` 21.2 dB against 70 (52 of 120 samples under 70 dB) and
 `a0_stretch` 96.6 dB at tt against 110. In the same CI run
 `signoff run signoff/ota.toml` and `signoff/bias.toml` ended `SIGNOFF PASS`
-(zero DRC errors, LVS match, the layout fault caught) and 179 pytest cases
-passed. The whole `.ci/run` took 33 minutes on 8 cores, and
+(zero DRC errors, LVS match, the layout fault caught) and 180 pytest cases
+passed. The whole `.ci/run` took 109 minutes on 8 cores, and
 `doc/run_budget.rst` gives the core-minutes of each bench.
 
 | Row | Status | Worst figure, limit and spread |
 |---|---|---|
-| gain40 | met | -0.0271 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.0271 to 0.00666 |
-| gain60 | met | -0.17873 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.17873 to -0.0718 |
-| bw60 | met | 2497.73 Hz (at least 2000) at slow_hot; 4 values from 2497.7 to 3551.6 |
-| highpass | met | 0.553201 Hz (at most 1) at tt |
-| pm40 | met | 55.1335 deg (at least 50) at fast_hot; 4 values from 55.133 to 69.06 |
-| cm_pm | met | 69.2614 deg (at least 50) at slow_cold; 4 values from 69.261 to 78.418 |
-| noise60 | met | 136.009 nV/rtHz (at most 150) at slow_hot; 4 values from 112.87 to 136.01 |
-| cmrr | missed, listed | 50.2757 dB (at least 55) at fast_hot sample 27; 120 values from 50.276 to 94.937, 5 outside |
-| supply | met | 3.64698 uA (at most 4) at tt |
-| headroom | met | 40 mV (at least 0) at slow_hot; 4 values from 40 to 200 |
-| function_tt | met | -0.257213 dB (at least -0.5, at most 0.5) at tt |
-| function | met | -0.413659 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.41366 to 0.084249 |
-| output_cm | met | 17.5986 mV (at least -50, at most 50) at fast_hot; 4 values from -4.8016 to 17.599 |
-| startup | met | 2.675 ms (at most 100) at slow_cold; 4 values from 0.975 to 2.675 |
-| model | met | 0.04659 dB (at most 0.2) at tt; 4 values from 0.0003 to 0.04659 |
-| fhp60_all | met | 2.30342 Hz (at most 5) at fast_hot; 4 values from 0.30714 to 2.3034 |
-| fvf_pm | met | 75.201 deg (at least 50) at fast_hot; 4 values from 75.201 to 97.082 |
-| fvf_cm_pm | met | 76.7683 deg (at least 50) at slow_cold; 4 values from 76.768 to 78.828 |
-| servo_dm_pm | met | 69.2107 deg (at least 50) at slow_cold; 4 values from 69.211 to 84.069 |
-| servo_cm_pm | met | 104.36 deg (at least 50) at slow_hot; 4 values from 104.36 to 122.72 |
-| startup_cm | met | 25 ms (at most 100) at slow_hot; 4 values from 0 to 25 |
-| settle_vod | missed, listed | -519.53 mV (at least -20, at most 20) at tt sample 3; 10 values from -519.53 to 338.44, 10 outside |
-| settle_tone | missed, listed | -0.520479 dB (at least -0.5, at most 0.5) at tt sample 3; 10 values from -0.52048 to 0.319, 1 outside |
-| settle_vsum_cm | missed, listed | -46.8755 mV (at least -20, at most 20) at tt sample 2; 10 values from -46.876 to -5.337, 3 outside |
-| leak_vod | missed, listed | 735.407 mV (at least -20, at most 20) at slow_cold; 4 values from -685.39 to 735.41, 4 outside |
-| leak_tone | met | -0.286457 dB (at least -0.5, at most 0.5) at fast_hot; 4 values from -0.28646 to 0.083413 |
-| overload | missed, listed | 1.3 s (at most 1) at tt; 4 values from 0.225 to 1.3, 3 outside |
-| startup_mm | missed, listed | 137.625 ms (at most 100) at slow_hot sample 5; 40 values from 0.525 to 137.62, 14 outside |
-| startup_cm_mm | missed, listed | 146.825 ms (at most 100) at tt sample 5; 40 values from 0 to 146.82, 21 outside |
-| fast_step_overshoot | met | 12.7916 % (at most 25) at fast_hot; 4 values from 1.3231 to 12.792 |
-| fast_step_ripple | met | 0.04778 mV (at most 1) at slow_cold; 4 values from 0.00127 to 0.04778 |
-| model_fhp60 | met | 0.551638 Hz (at most 1) at tt |
+| gain40 | met | -0.02752 dB (at least -0.5, at most 0.5) at fast_hot; 5 values from -0.02752 to 0.00667 |
+| gain60 | met | -0.17821 dB (at least -0.5, at most 0.5) at fast_hot; 5 values from -0.17821 to -0.07188 |
+| bw60 | met | 2495 Hz (at least 2000) at slow_hot; 5 values from 2495 to 4271.3 |
+| highpass | met | 0.55278 Hz (at most 1) at tt |
+| pm40 | met | 55.167 deg (at least 50) at fast_hot; 5 values from 55.167 to 69.058 |
+| cm_pm | met | 67.8823 deg (at least 50) at slow_cold_bcs; 5 values from 67.882 to 78.418 |
+| noise60 | met | 136.165 nV/rtHz (at most 150) at slow_hot; 5 values from 103.37 to 136.16 |
+| cmrr | missed, listed | 21.2071 dB (at least 55) at slow_cold sample 1; 120 values from 21.207 to 97.849, 4 outside |
+| supply | met | 3.67587 uA (at most 4) at tt |
+| headroom | met | 40 mV (at least 0) at slow_hot; 5 values from 40 to 200 |
+| function_tt | met | -0.298448 dB (at least -0.5, at most 0.5) at tt |
+| function | met | -0.367285 dB (at least -0.5, at most 0.5) at fast_hot; 5 values from -0.36728 to -0.17567 |
+| output_cm | met | 17.6039 mV (at least -50, at most 50) at fast_hot; 5 values from -4.8017 to 17.604 |
+| startup | met | 2.675 ms (at most 100) at slow_cold; 5 values from 0.975 to 2.675 |
+| model | met | 0.04662 dB (at most 0.2) at tt; 5 values from 0.00023 to 0.04662 |
+| fhp60_all | met | 2.31935 Hz (at most 5) at fast_hot; 5 values from 0.23412 to 2.3194 |
+| fvf_pm | met | 75.2407 deg (at least 50) at fast_hot; 5 values from 75.241 to 97.086 |
+| fvf_cm_pm | met | 76.814 deg (at least 50) at slow_cold; 5 values from 76.814 to 78.864 |
+| servo_dm_pm | met | 67.697 deg (at least 50) at slow_cold_bcs; 5 values from 67.697 to 84.105 |
+| servo_cm_pm | met | 104.601 deg (at least 50) at slow_hot; 5 values from 104.6 to 122.71 |
+| startup_cm | met | 37.5 ms (at most 100) at slow_hot; 5 values from 0 to 37.5 |
+| settle_vod | missed, listed | 548.819 mV (at least -20, at most 20) at tt sample 7; 10 values from -334.87 to 548.82, 9 outside |
+| settle_tone | met | -0.313775 dB (at least -0.5, at most 0.5) at tt sample 4; 10 values from -0.31378 to 0.12953 |
+| settle_vsum_cm | missed, listed | -50.1033 mV (at least -20, at most 20) at tt sample 7; 10 values from -50.103 to -2.0291, 7 outside |
+| leak_vod | missed, listed | -682.817 mV (at least -20, at most 20) at fast_hot; 5 values from -682.82 to 424.91, 5 outside |
+| leak_tone | met | -0.281743 dB (at least -0.5, at most 0.5) at fast_hot; 5 values from -0.28174 to 0.073 |
+| overload | missed, listed | 1.3 s (at most 1) at tt; 5 values from 0.2375 to 1.3, 4 outside |
+| startup_mm | missed, listed | 149.225 ms (at most 100) at fast_hot sample 6; 40 values from 0.875 to 149.22, 21 outside |
+| startup_cm_mm | missed, listed | 142.125 ms (at most 100) at fast_hot sample 6; 40 values from 25 to 142.12, 21 outside |
+| startup_dc | met | 30.1 ms (at most 100) at slow_cold |
+| startup_dc_pins | met | 31.65 ms (at most 100) at slow_cold |
+| startup_cross | met | 2.45 ms (at most 100) at slow_cold_bcs |
+| startup_cross_tone | met | -0.256469 dB (at least -0.5, at most 0.5) at slow_cold_bcs |
+| fast_step_overshoot | met | 12.7537 % (at most 25) at fast_hot; 5 values from 0.94181 to 12.754 |
+| fast_step_ripple | met | 0.0032 mV (at most 1) at tt; 5 values from 0.00045 to 0.0032 |
+| model_fhp60 | met | 0.553718 Hz (at most 1) at tt |
 
 The corners are tt, slow_cold, slow_hot and fast_hot of the limits file, and
 `slow_cold_bcs` of `signoff/pitgain.toml` (slow transistors with fast passives
