@@ -152,12 +152,12 @@ XCKB ka yr cap_cmim w=24.4u l=24.4u    ; 900 fF
 * At power-up the pair's tail node rises by about 0.3 V in 30 ms at -20 C and couples
 * some 5 mV into ka through the gate, and the twin takes the same kick, so the pair stays
 * balanced and a matched part starts with no DM injection.
-XKC1A kcm kcm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XKC1B kcm kcm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XKC2A kdm kdm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XKC2B kdm kdm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCKU kb yr cap_cmim w=8.1u l=8.1u    ; as XCKT
-XCKV kb yr cap_cmim w=24.4u l=24.4u    ; as XCKB
+XKC1A kcm kcm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; diode element from yr, as XK10B
+XKC1B kcm kcm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; first well on kb, as XK9B on ka
+XKC2A kdm kdm kb kb sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; second well on kb, as XK10A on ka
+XKC2B kdm kdm yr yr sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; back to yr, so kb rests at yr
+XCKU kb yr cap_cmim w=8.1u l=8.1u    ; 100 fF, as XCKT, to yr
+XCKV kb yr cap_cmim w=24.4u l=24.4u    ; 900 fF, as XCKB
 
 * INJECTOR TAILS
 * At 40 dB the feedback capacitance is 9.9 Cf, so every tail grows by the same factor:
@@ -250,16 +250,16 @@ XJN4R jn3 jn3 sumn sumn sg13_lv_pmos w=2u l=64u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * followers pass 2 pA at 0.15 V under VDD/2 and a nanoamp at 0.3 V under it.
 XKF vgc vbp vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; quarter vbp unit
 XKR vgc vgc ve vss sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u    ; wide, for headroom at 1.08 V
-XKE ve ve vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKP vdd vgc sump vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XKN vdd vgc sumn vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKE ve ve vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; long and narrow: ve at 0.37 V at slow_cold
+XKP vdd vgc sump vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; least thick-oxide width, long: femtoamps at VDD/2
+XKN vdd vgc sumn vss sg13_hv_nmos w=0.3u l=25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; as XKP
 
 * high edge, a thick-oxide diode from each summing node into vsh
 * veh sits one PMOS diode under vdd (0.71 V at slow_cold). The clamps' total current
 * can never pass the replica's sink.
-XHF veh veh vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XHR veh veh vsh vss sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u
+XHF veh veh vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; wide, so veh sits near vdd and the clamp passes less at VDD/2
+XHR veh veh vsh vss sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u    ; wide, for headroom at 1.08 V, as XKR
 XHS vsh vbn vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; eighth vbn unit
-XHP sump sump vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHN sumn sumn vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHP sump sump vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; least thick-oxide width, 50 um: at most 16 fA at VDD/2
+XHN sumn sumn vsh vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; as XHP
 .ends

@@ -54,8 +54,8 @@ Three benches set the run's length:
   at slow_cold take 21 to 22 minutes each.
 * ``settle`` (10 mismatch samples at tt, 3.1 s of transient each) costs more
   than the 120 ``cmrr`` samples. At the other three corners of the limits
-  file it would add about 250 core-minutes, which is why it runs at tt only (listed in
-  ``signoff/pending``).
+  file it would add about 250 core-minutes, which is why it runs at tt only
+  (listed in ``signoff/pending``).
 * ``leak`` at slow_cold and slow_cold_bcs runs 20 minutes each.
 
 Recorded make targets run outside CI. ``make dm-current`` costs about
