@@ -58,6 +58,39 @@ Three benches set the run's length:
   (listed in ``signoff/pending``).
 * ``leak`` at slow_cold and slow_cold_bcs runs 20 minutes each.
 
+Order of the runs
+-----------------
+
+signoff hands the runs to its eight workers bench by bench, in the order in
+which the rows first name the benches, the rows of the locked limits file
+first (read off the start times of the run folders of the same run). In that
+run ``startup_long`` was the nineteenth bench named and started only at
+minute 46, so it ended the spec group at minute 105 with the other seven
+cores idle for the last 35 minutes. The own rows of ``signoff/pitgain.toml``
+now name the benches of the longest single runs first: ``startup_long``,
+``startup_dc``, ``startup_dc_pins``, ``leak``, ``settle``, ``overload`` and
+``fast_step``. The locked rows still come before them, with about 150
+core-minutes of runs (``cmrr``, ``startup``, ``headroom``, ``model`` and the
+short benches).
+
+``tools/run_budget.py build/signoff/pitgain/spec --replay
+signoff/pitgain.toml`` hands the run times of a run out again to eight
+workers in a configuration's order. On the run times of the CI run of 4155a6a
+it gives 101.3 minutes for the order of that commit (the spec group took
+105 minutes in fact) and 77.5 minutes for the present order, with
+``startup_long`` starting at minute 17.9. That is a replay of recorded run
+times, not a run of the present configuration. The floor is 484 core-minutes
+on eight cores, 61 minutes; on a machine of two cores the spec group would
+take about four hours.
+
+A 0.1 s piece of ``startup_long`` at slow_cold_bcs (a scratch copy of the
+deck of that run, ``rusage all``) took 603 s for 6020 time points and 277,684
+Newton iterations, 46 a point. At ``abstol=1e-13`` the same piece took 23 s,
+8 iterations a point, but its output DM at 100 ms differed by 28 mV, so the
+bench keeps the tolerance of the fault that it guards. ``chgtol=1e-15``
+changed the time by 2 %, ``itl4=50`` not at all, and with ngspice's KLU solver
+the piece had not finished after 12 minutes.
+
 Recorded make targets run outside CI. ``make dm-current`` costs about
 35 s per sample at slow_cold (39 s the longest), 23 core-minutes for its 40
 samples (``signoff sim`` runs on the circuits of commit f6603d0), and

@@ -60,3 +60,30 @@ def test_budget_fails_without_runs(tmp_path):
 def test_budget_fails_without_folder(tmp_path):
     result = run(tmp_path / "missing")
     assert result.returncode != 0
+
+
+def test_replay_starts_benches_in_the_order_the_rows_name_them(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "gain", "tt", 1000, 1060)
+    make_run(spec, "gain", "slow_cold", 1000, 1060)
+    make_run(spec, "long", "tt", 1000, 1300)
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "l"\nfigure = "long.l"\n'
+                                       '[[spec]]\nname = "g2"\nfigure = "gain.g2"\n')
+    result = subprocess.run([sys.executable, str(SCRIPT), str(spec), "--replay", str(tmp_path / "own.toml"),
+                             "--cores", "2", "--root", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    # Both gain runs go first, one to each worker; the long run waits a minute for one.
+    assert "2 cores" in result.stdout
+    assert ": 6.0 minutes; long, the bench of the longest run, starts at 1.0 minutes" in result.stdout
+
+
+def test_replay_fails_on_a_bench_that_no_row_names(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "gain", "tt", 1000, 1060)
+    make_run(spec, "stray", "tt", 1000, 1060)
+    (tmp_path / "own.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
+    result = subprocess.run([sys.executable, str(SCRIPT), str(spec), "--replay", str(tmp_path / "own.toml"),
+                             "--root", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "stray" in result.stderr

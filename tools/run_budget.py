@@ -1,9 +1,18 @@
-"""Core-minutes per bench of one signoff run, as a reStructuredText table."""
+"""Core-minutes per bench of one signoff run, as a reStructuredText table.
+
+With --replay CONFIG, the run's own run times are also handed out again to --cores
+workers, one run at a time as a worker comes free, in the order in which signoff
+starts the benches of CONFIG: as the rows first name them, the rows of included
+files first (the order read off the start times of the CI run of commit 4155a6a).
+That prints the wall time which that order would give the spec group.
+"""
 
 import argparse
 import collections
+import heapq
 import pathlib
 import sys
+import tomllib
 
 from rst import simple_table
 
@@ -35,9 +44,40 @@ def budget(spec):
     return runs, slow_cold
 
 
+def bench_order(config, root):
+    """Bench names in the order in which the rows of a configuration first name them."""
+    data = tomllib.loads(config.read_text())
+    includes = data.get("include", [])
+    order = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        order += [name for name in bench_order(root / include, root) if name not in order]
+    for row in data.get("spec", []):
+        bench = row["figure"].split(".")[0]
+        if bench not in order:
+            order.append(bench)
+    return order
+
+
+def replay(runs, order, cores):
+    """Wall time and start of each bench when its runs go, in order, to the first free worker."""
+    free = [0.0] * cores
+    first_start = {}
+    end = 0.0
+    for bench in order:
+        for seconds in runs.get(bench, []):
+            start = heapq.heappop(free)
+            first_start.setdefault(bench, start)
+            heapq.heappush(free, start + seconds)
+            end = max(end, start + seconds)
+    return end, first_start
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="the spec folder of a signoff run")
+    parser.add_argument("--replay", type=pathlib.Path, help="a signoff configuration whose bench order to replay")
+    parser.add_argument("--cores", type=int, default=8, help="workers of the replay")
+    parser.add_argument("--root", type=pathlib.Path, default=pathlib.Path("."), help="the project root of its includes")
     args = parser.parse_args()
     if not args.spec.is_dir():
         sys.exit(f"{args.spec} is not a folder")
@@ -53,6 +93,16 @@ def main():
     rows.append(("all", str(len(every)), f"{sum(every) / 60:.1f}", "", ""))
 
     print(simple_table(rows[0], rows[1:]))
+
+    if args.replay:
+        order = bench_order(args.replay, args.root)
+        unnamed = sorted(set(runs) - set(order))
+        if unnamed:
+            sys.exit(f"{args.replay} names no row of the benches {', '.join(unnamed)}")
+        end, first_start = replay(runs, order, args.cores)
+        longest = max(runs, key=lambda name: max(runs[name]))
+        print(f"\nreplayed on {args.cores} cores in the bench order of {args.replay}: {end / 60:.1f} minutes; "
+              f"{longest}, the bench of the longest run, starts at {first_start[longest] / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -64,7 +64,10 @@ run: `cmrr_stretch` 21.2 dB against 70 (52 of 120 samples under 70 dB) and
 `signoff run signoff/ota.toml` and `signoff/bias.toml` ended `SIGNOFF PASS`
 (zero DRC errors, LVS match, the layout fault caught) and 180 pytest cases
 passed. The whole `.ci/run` took 109 minutes on 8 cores, and
-`doc/run_budget.rst` gives the core-minutes of each bench.
+`doc/run_budget.rst` gives the core-minutes of each bench. The own rows of
+`signoff/pitgain.toml` now name the benches of the longest runs first; a
+replay of that run's run times in the new order gives the spec group 77.5
+minutes instead of 101.3 (`doc/run_budget.rst`, a replay, not a run).
 
 | Row | Status | Worst figure, limit and spread |
 |---|---|---|
@@ -177,7 +180,7 @@ the bench commands that `signoff` starts all find the packages. On Debian the
 | `make picoamp` | one-device runs of picoamp count mirrors, off currents and junction leakage at every corner (`doc/picoamp_units.rst`) |
 | `make datasheet-plots DATASHEET_RUN=build/signoff/pitgain` | remakes the datasheet's plots from a whole run |
 | `python3 tools/datasheet_table.py build/signoff/pitgain --commit HASH` | rewrites the datasheet's table of rows from a whole run |
-| `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`) |
+| `python3 tools/run_budget.py build/signoff/pitgain/spec` | core-minutes per bench of the last run (`doc/run_budget.rst`); with `--replay signoff/pitgain.toml`, the wall time that the configuration's bench order gives those runs on eight cores |
 
 `.ci/run` installs what it uses, makes the same `.venv` and puts it first on
 `PATH`, then runs `make test`, `make model`, `make gds`, `make check` and
