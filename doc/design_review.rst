@@ -221,7 +221,7 @@ extracted ``ota`` and ``bias``.
      - Without ``fsettle``, the mismatched start-up and overload runs would each need about 5 s of transient.
      - cost
      - Settled-state benches use ``fsettle``. The slow loop's own recovery is judged on ``servo_loop``. ``startup`` and ``overload`` keep their spans.
-     - The CI run of 4155a6a took 109 minutes on 8 cores (484 core-minutes, ``doc/run_budget.rst``); a replay of its run times in the present bench order gives the spec group 77.5 minutes. The benches added since, ``startup_dc`` and ``startup_long``, start matched parts and hold no settled state. ``make dm-current`` and ``make servo-loop`` are recorded make targets.
+     - The CI run of 6421e58 took 93 minutes on 8 cores (559 core-minutes, ``doc/run_budget.rst``), with the benches of the longest runs named first. The benches added since, ``startup_dc`` and ``startup_long``, start matched parts and hold no settled state. ``make dm-current`` and ``make servo-loop`` are recorded make targets.
    * - T-1
      - At 40 dB the feedback capacitance is 9.911 Cf, about as large as C_p, so the proportional conductance C_p w_l exists only within a factor C_p/Cf_eff of w_l. A scan of the plan's loop polynomial over w_l and G_K finds a best damping of 0.21 with C_p = 0.2 pF (``make servo-loop``, figure dm40_unity_best_zeta, model) and 0.44 with 0.5 pF (a scratch scan of the same polynomial).
      - breaks the plan's own row (``servo_dm_pm`` at 40 dB)

@@ -64,10 +64,10 @@ run: `cmrr_stretch` 21.2 dB against 70 (52 of 120 samples under 70 dB) and
 `signoff run signoff/ota.toml` and `signoff/bias.toml` ended `SIGNOFF PASS`
 (zero DRC errors, LVS match, the layout fault caught) and 180 pytest cases
 passed. The whole `.ci/run` took 109 minutes on 8 cores, and
-`doc/run_budget.rst` gives the core-minutes of each bench. The own rows of
-`signoff/pitgain.toml` now name the benches of the longest runs first; a
-replay of that run's run times in the new order gives the spec group 77.5
-minutes instead of 101.3 (`doc/run_budget.rst`, a replay, not a run).
+`doc/run_budget.rst` gives the core-minutes of each bench. The `.ci/run` of
+commit 6421e58, whose own rows name the benches of the longest runs first,
+gave the same figures for every row and took 93 minutes
+(`doc/run_budget.rst`).
 
 | Row | Status | Worst figure, limit and spread |
 |---|---|---|
