@@ -18,8 +18,8 @@ def make_run(spec, bench, where, start, end):
     os.utime(log, (end, end))
 
 
-def run(spec):
-    return subprocess.run([sys.executable, str(SCRIPT), str(spec)], capture_output=True, text=True)
+def run(spec, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(spec), *options], capture_output=True, text=True)
 
 
 def table_rows(spec):
@@ -67,11 +67,12 @@ def test_replay_starts_benches_in_the_order_the_rows_name_them(tmp_path):
     make_run(spec, "gain", "tt", 1000, 1060)
     make_run(spec, "gain", "slow_cold", 1000, 1060)
     make_run(spec, "long", "tt", 1000, 1300)
-    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
-    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "l"\nfigure = "long.l"\n'
-                                       '[[spec]]\nname = "g2"\nfigure = "gain.g2"\n')
-    result = subprocess.run([sys.executable, str(SCRIPT), str(spec), "--replay", str(tmp_path / "own.toml"),
-                             "--cores", "2", "--root", str(tmp_path)], capture_output=True, text=True)
+    # As in the project, the configurations sit in signoff/ and name their includes from the root.
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "limits.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
+    (tmp_path / "signoff" / "own.toml").write_text('include = "signoff/limits.toml"\n[[spec]]\nname = "l"\n'
+                                                   'figure = "long.l"\n[[spec]]\nname = "g2"\nfigure = "gain.g2"\n')
+    result = run(spec, "--replay", str(tmp_path / "signoff" / "own.toml"), "--cores", "2")
     assert result.returncode == 0, result.stderr
     # Both gain runs go first, one to each worker; the long run waits a minute for one.
     assert "2 cores" in result.stdout
@@ -82,8 +83,8 @@ def test_replay_fails_on_a_bench_that_no_row_names(tmp_path):
     spec = tmp_path / "spec"
     make_run(spec, "gain", "tt", 1000, 1060)
     make_run(spec, "stray", "tt", 1000, 1060)
-    (tmp_path / "own.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
-    result = subprocess.run([sys.executable, str(SCRIPT), str(spec), "--replay", str(tmp_path / "own.toml"),
-                             "--root", str(tmp_path)], capture_output=True, text=True)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "own.toml").write_text('[[spec]]\nname = "g"\nfigure = "gain.g"\n')
+    result = run(spec, "--replay", str(tmp_path / "signoff" / "own.toml"))
     assert result.returncode != 0
     assert "stray" in result.stderr

@@ -12,8 +12,8 @@ import collections
 import heapq
 import pathlib
 import sys
-import tomllib
 
+from datasheet_table import InputError, read_config
 from rst import simple_table
 
 
@@ -44,14 +44,10 @@ def budget(spec):
     return runs, slow_cold
 
 
-def bench_order(config, root):
-    """Bench names in the order in which the rows of a configuration first name them."""
-    data = tomllib.loads(config.read_text())
-    includes = data.get("include", [])
+def bench_order(config):
+    """Bench names in the order in which the rows of a configuration, includes first, first name them."""
     order = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        order += [name for name in bench_order(root / include, root) if name not in order]
-    for row in data.get("spec", []):
+    for row in read_config(config).values():
         bench = row["figure"].split(".")[0]
         if bench not in order:
             order.append(bench)
@@ -77,7 +73,6 @@ def main():
     parser.add_argument("spec", type=pathlib.Path, help="the spec folder of a signoff run")
     parser.add_argument("--replay", type=pathlib.Path, help="a signoff configuration whose bench order to replay")
     parser.add_argument("--cores", type=int, default=8, help="workers of the replay")
-    parser.add_argument("--root", type=pathlib.Path, default=pathlib.Path("."), help="the project root of its includes")
     args = parser.parse_args()
     if not args.spec.is_dir():
         sys.exit(f"{args.spec} is not a folder")
@@ -95,7 +90,10 @@ def main():
     print(simple_table(rows[0], rows[1:]))
 
     if args.replay:
-        order = bench_order(args.replay, args.root)
+        try:
+            order = bench_order(args.replay)
+        except InputError as error:
+            sys.exit(str(error))
         unnamed = sorted(set(runs) - set(order))
         if unnamed:
             sys.exit(f"{args.replay} names no row of the benches {', '.join(unnamed)}")
