@@ -90,7 +90,8 @@ fact). The floor is 559 core-minutes on eight cores, 70 minutes; on a machine
 of two cores the spec group would take about four and a half hours.
 
 A 0.1 s piece of ``startup_long`` at slow_cold_bcs (a scratch copy of the
-deck of the CI run of 4155a6a, ``rusage all``) took 603 s for 6020 time points and 277,684
+deck and netlists of the CI run of 4155a6a, OTA and bias extracted, the rest
+schematic, with ``rusage all``) took 603 s for 6020 time points and 277,684
 Newton iterations, 46 a point. At ``abstol=1e-13`` the same piece took 23 s,
 8 iterations a point, but its output DM at 100 ms differed by 28 mV, so the
 bench keeps the tolerance of the fault that it guards. ``chgtol=1e-15``
