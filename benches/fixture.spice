@@ -14,7 +14,9 @@ rsn en1 inn 10k
 
 * SUPPLY, REFERENCE CURRENT AND GAIN PINS
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1m {vdd})
-iref vdd ibias 100n
+* A bench that sets iramp lets the bench current rise with the supply.
+.param iramp=0
+iref vdd ibias dc 100n pwl(0 {100n*(1-iramp)} 1m 100n)
 rref vdd ibias 1g
 cref vdd ibias 1p
 vg0 g0drive 0 {g0v*vdd}

@@ -1,18 +1,26 @@
 * START-UP WITH THE INPUTS APPLIED BEFORE THE SUPPLY
 * Shared by the startup_dc and startup_dc_pins benches.
 xdut inp inn outp outn ibias g0 g1 vdd 0 pitgain
-.save outp outn vdd
+.save outp outn vdd xdut.sump xdut.sumn
 
-.option abstol=1e-14 chgtol=1e-16
-.ic v(inp)={vdd/2} v(inn)={vdd/2}
+* gmin at 1e-18: with ngspice's default of 1e-12 S the simulated CMFB inputs fall
+* to 0 V at slow_cold and the part latches (doc/failures/dc_state_latch.rst).
+.option abstol=1e-14 chgtol=1e-16 gmin=1e-18
 
 .control
 set num_threads=1
 
-* The electrodes were applied long before the supply. Every node of the unpowered
-* part has discharged to 0 V, but Ca still holds the electrode CM, so inp and inn
-* start at their source values and no capacitive kick lifts the summing nodes.
-tran 50u 400m 0 20u uic
+* The electrodes were applied long before the supply. The run starts from the DC
+* state with the supply at 0 V and the other sources applied (the operating point at
+* t = 0, no uic): the electrodes hold inp and inn at VDD/2, and the unpowered part's
+* own junctions and gates set its inner nodes.
+tran 50u 400m 0 20u
+
+* The state the run starts from
+meas tran vsum_cm0 find v(xdut.sump) at=0
+meas tran vsum_cm0n find v(xdut.sumn) at=0
+let vsum0_mv = (vsum_cm0 + vsum_cm0n) / 2 * 1000
+echo "vsum0_mv = $&vsum0_mv"
 
 * A run that stops early (timestep too small) must not be measured.
 let tlast = time[length(time) - 1]

@@ -644,10 +644,17 @@ after it.
 The ``startup`` row ramps the supply with the electrodes applied at the same
 moment, so Ca lifts the summing nodes to about VDD/2. The ``startup_dc`` and
 ``startup_dc_pins`` rows start a part whose electrodes were applied long
-before its supply, with the gain pins held high or rising with the supply.
-No kick lifts the summing nodes then, and at slow_cold only the low window
-clamp can. Both rows run at slow_cold alone, where each 0.4 s run at femtoamp
-charge tolerance takes 15 to 20 minutes.
+before its supply, from its own DC state with the supply at 0 V (ngspice's
+operating point at t = 0, no ``uic``): the summing nodes then sit at about
+0.5 V and the outputs near 0.4 V, fed from the electrodes through the
+unpowered switches. ``startup_dc`` has the bench current and gain pins applied
+as well; ``startup_dc_pins`` lets both rise with the supply. Both benches set
+``gmin`` to 1e-18. With ngspice's default of 1e-12 S the simulated CMFB inputs
+fall to 0 V at slow_cold and the part latches with both outputs at VDD; at
+1e-15 and 1e-18 they hold (``doc/failures/dc_state_latch.rst``). The other
+benches still run at the default ``gmin`` (listed). Both rows run at slow_cold
+alone, where each 0.4 s run at femtoamp charge tolerance takes about half an
+hour.
 
 Noise
 -----

@@ -236,17 +236,27 @@ extracted ``ota`` and ``bias``.
      - With the electrodes applied before the supply the summing nodes start near 0 V, and at slow_cold the outputs latch at VDD.
      - breaks a locked row (``startup``)
      - Window clamps (``doc/failures/cm_startup_cold.rst``).
-     - ``startup_dc``, ``startup_dc_pins``: met, 30.1 and 31.7 ms at slow_cold.
+     - ``startup_dc``, ``startup_dc_pins``: started with ``uic`` from 0 V, met (30.1 and 31.7 ms at slow_cold); since T-5 they start from the DC state.
    * - T-4
      - At slow_cold_bcs the integral pair's tail kicks ``ka`` by 5 mV at power-up, so a matched part's output DM runs to -0.8 V.
      - breaks a locked row (``function``)
      - A twin of ``ka`` (``doc/failures/dm_powerup_kick.rst``).
      - ``startup_cross``, ``startup_cross_tone``: met, 2.45 ms and -0.26 dB.
+   * - T-5
+     - Started from its own DC state with the supply at 0 V, a part at slow_cold latched with both outputs at VDD, under ngspice's default gmin.
+     - breaks a locked row (``startup``)
+     - The latch follows ngspice's default gmin of 1e-12 S; the DC-state benches set gmin to 1e-18 (``doc/failures/dc_state_latch.rst``).
+     - ``startup_dc``, ``startup_dc_pins``: met, 2.75 and 2.8 ms at slow_cold (``signoff sim``, OTA and bias extracted).
+   * - T-6
+     - At slow_cold the low window clamp carried the gate current, and the mismatch of its two sides railed fixed-seed sample 1.
+     - breaks the main figure on real parts
+     - None adopted after three attempts; two-element injector stacks moved sample 1 to 2.72 dB low but made the DC-state start too slow to simulate (``doc/failures/clamp_dm_current.rst``).
+     - ``startup_gain_mm``: missed, sample 2 36.7 dB low and sample 1 28.3 dB low at 0.6 s (``signoff sim`` at slow_cold, OTA and bias extracted); listed.
 
 Changes to the architecture
 ---------------------------
 
-The design departs from the plan in five places. Each was checked against the
+The design departs from the plan in six places. Each was checked against the
 cases above and is covered by the same benches.
 
 * Folded FVF (DR-5).
@@ -260,5 +270,7 @@ cases above and is covered by the same benches.
 * Every bench settles its operating point by a transient of 20 ms
   (``doc/failures/dc_convergence.rst``).
 * ``pseudor`` holds window clamps on the summing nodes outside a window around
-  VDD/2 (T-3), and the integral pair's reference gate sits on a twin of ``ka``
-  (T-4).
+  VDD/2 (T-3), and the integral pair's reference gate sits on a twin of
+  ``ka`` (T-4).
+* The benches that start a part from its own DC state set ngspice's ``gmin``
+  to 1e-18 (T-5); the others keep the default (listed).
