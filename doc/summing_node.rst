@@ -107,8 +107,10 @@ slow_hot   230       9.8        1.95       -0.0035   -0.61      -2.09      -24.5
 fast_hot   0.046     0.0003     -0.0016    -0.0031   -0.0045    -0.0058    -0.022
 =========  ========  =========  =========  ========  =========  =========  ========
 
-At VDD/2 the two clamps of a node pass at most 16 fA together, common to both
-sides, which the CM servo absorbs. At slow_cold the summing-node CM rests where the low
+At VDD/2 the two clamps of a node pass at most 16 fA together, which the CM
+servo absorbs. On mismatched parts the difference between the two sides'
+clamps is a DM current that rails fixed-seed sample 1 at slow_cold
+(``doc/failures/clamp_dm_current.rst``). At slow_cold the summing-node CM rests where the low
 clamp meets the gate current, about 0.13 V under VDD/2 (scratch transient of
 the whole preamplifier at slow_cold). With the twin of ``ka`` the clamps raise
 the idle supply current at tt from 3.647 to 3.676 uA (``signoff sim`` of

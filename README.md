@@ -124,7 +124,7 @@ Open items, each with its figure, are in `signoff/pending`. The largest are the
 output DM of mismatched parts, which still wanders by hundreds of millivolts
 after 3 s and after 10 s, recovery from a 300 mV electrode step and start-up of
 mismatched parts, which take longer than their limits, and CMRR under
-mismatch, lowest where a sample's 20 ms state has not yet settled.
+mismatch, lowest on a sample whose output rails at slow_cold.
 
 `pseudor` is still the DC servo of the second build. Its replacement, with
 separate low-pass and integrator states, constants set from the reference by
