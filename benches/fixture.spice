@@ -14,9 +14,12 @@ rsn en1 inn 10k
 
 * SUPPLY, REFERENCE CURRENT AND GAIN PINS
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1m {vdd})
-* A bench that sets iramp lets the bench current rise with the supply.
+iref vdd ibias 100n
+* A bench that sets iramp lets the bench current rise with the supply: irampd takes
+* it back at t = 0 and lets go of it over the supply ramp. iref stays a plain source,
+* since the model bench reads its value from this line.
 .param iramp=0
-iref vdd ibias dc 100n pwl(0 {100n*(1-iramp)} 1m 100n)
+irampd ibias vdd dc 0 pwl(0 {100n*iramp} 1m 0)
 rref vdd ibias 1g
 cref vdd ibias 1p
 vg0 g0drive 0 {g0v*vdd}
