@@ -654,7 +654,19 @@ fall to 0 V at slow_cold and the part latches with both outputs at VDD; at
 1e-15 and 1e-18 they hold (``doc/failures/dc_state_latch.rst``). The other
 benches still run at the default ``gmin`` (listed). Both rows run at slow_cold
 alone, where each 0.4 s run at femtoamp charge tolerance takes about half an
-hour.
+hour. The table above still gives their figures from the start with ``uic``
+(run 4155a6a); from the DC state they gave 2.75 and 2.8 ms at slow_cold in the
+``.ci/run`` of commit bfc3a24, where the new row ``startup_gain_mm`` was
+missed (listed). Run once by ``signoff sim`` at the other corners on the same circuits,
+``startup_dc_pins`` gave 1.25 ms at tt, 7.55 ms at slow_hot, 4.1 ms at
+fast_hot and 2.5 ms at slow_cold_bcs.
+
+Fixed-seed mismatch sample 1 fails at slow_cold: 0.6 s after power-up its
+output is on a rail and its 60 dB tone 28.3 dB low, and sample 2 likewise
+(``startup_gain_mm``, listed). At slow_cold the low window clamp carries the
+input gates' current, and the difference between the two sides' clamps is a
+DM current that the DM servo does not return there
+(``doc/failures/clamp_dm_current.rst``).
 
 Noise
 -----

@@ -246,12 +246,12 @@ extracted ``ota`` and ``bias``.
      - Started from its own DC state with the supply at 0 V, a part at slow_cold latched with both outputs at VDD, under ngspice's default gmin.
      - breaks a locked row (``startup``)
      - The latch follows ngspice's default gmin of 1e-12 S; the DC-state benches set gmin to 1e-18 (``doc/failures/dc_state_latch.rst``).
-     - ``startup_dc``, ``startup_dc_pins``: met, 2.75 and 2.8 ms at slow_cold (``signoff sim``, OTA and bias extracted).
+     - ``startup_dc``, ``startup_dc_pins``: met, 2.75 and 2.8 ms at slow_cold (``.ci/run`` of bfc3a24); ``startup_dc_pins`` at the other corners 1.25 to 7.55 ms (``signoff sim``).
    * - T-6
-     - At slow_cold the low window clamp carried the gate current, and the mismatch of its two sides railed fixed-seed sample 1.
+     - At slow_cold the low window clamp carries the gate current, and the mismatch of its two sides rails fixed-seed sample 1.
      - breaks the main figure on real parts
      - None adopted after three attempts; two-element injector stacks moved sample 1 to 2.72 dB low but made the DC-state start too slow to simulate (``doc/failures/clamp_dm_current.rst``).
-     - ``startup_gain_mm``: missed, sample 2 36.7 dB low and sample 1 28.3 dB low at 0.6 s (``signoff sim`` at slow_cold, OTA and bias extracted); listed.
+     - ``startup_gain_mm``: missed, sample 2 36.7 dB low and sample 1 28.3 dB low at 0.6 s (``.ci/run`` of bfc3a24); listed.
 
 Changes to the architecture
 ---------------------------

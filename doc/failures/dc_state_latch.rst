@@ -56,5 +56,8 @@ extracted, rest schematic:
    its 0.4 s; 40 ms took more than twice as long as with the present stacks.
 
 Fix: ``startup_dc`` and ``startup_dc_pins`` start from the DC state and set
-``gmin`` to 1e-18; the circuits are unchanged. The other benches still run at
+``gmin`` to 1e-18; the circuits are unchanged. In the ``.ci/run`` of commit
+bfc3a24 they gave 2.75 and 2.8 ms at slow_cold. ``startup_dc_pins`` run by
+``signoff sim`` at the other corners on the same circuits gave 1.25 ms at tt,
+7.55 ms at slow_hot, 4.1 ms at fast_hot and 2.5 ms at slow_cold_bcs. The other benches still run at
 the default ``gmin``, listed as ``bench_gmin`` in ``signoff/pending``.

@@ -108,6 +108,14 @@ gave the same figures for every row and took 93 minutes
 | fast_step_ripple | met | 0.0032 mV (at most 1) at tt; 5 values from 0.00045 to 0.0032 |
 | model_fhp60 | met | 0.553718 Hz (at most 1) at tt |
 
+The rows `startup_dc` and `startup_dc_pins` above are from their earlier start
+with `uic` from 0 V. Since commit b898719 they start from the part's own DC
+state; in the `.ci/run` of commit bfc3a24 they gave 2.75 and 2.8 ms at
+slow_cold, and the new row `startup_gain_mm` was missed, 36.7 dB low at
+slow_cold sample 2 (listed). That run ended `SIGNOFF FAIL` only because the
+model bench could not read the fixture's reference current, which commit
+2ec699e mends.
+
 The corners are tt, slow_cold, slow_hot and fast_hot of the limits file, and
 `slow_cold_bcs` of `signoff/pitgain.toml` (slow transistors with fast passives
 at -20 C and 1.08 V). The other crossings of the ranges are in
